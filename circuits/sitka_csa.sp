@@ -1,0 +1,147 @@
+* ------------------------------------------------------------------------------
+* sitka_csa.sp: folded-cascode CSA with ten-unit feedback array
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Discharge element
+* ------------------------------------------------------------------------------
+* A 220 um long, 0.3 um wide hv NMOS in triode, drawn as 22 devices of 10 um
+* because the model is valid to L = 10 um only. 30 Mohm at 0.2 V overdrive.
+
+.subckt sitka_csa_element INNER OUTER GATE VSS
+xm01  INNER  GATE s1     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm02  s1     GATE s2     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm03  s2     GATE s3     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm04  s3     GATE s4     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm05  s4     GATE s5     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm06  s5     GATE s6     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm07  s6     GATE s7     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm08  s7     GATE s8     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm09  s8     GATE s9     VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm10  s9     GATE s10    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm11  s10    GATE s11    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm12  s11    GATE s12    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm13  s12    GATE s13    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm14  s13    GATE s14    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm15  s14    GATE s15    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm16  s15    GATE s16    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm17  s16    GATE s17    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm18  s17    GATE s18    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm19  s18    GATE s19    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm20  s19    GATE s20    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm21  s20    GATE s21    VSS sg13_hv_nmos w=0.3u l=10u ng=1
+xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
+.ends sitka_csa_element
+
+* ------------------------------------------------------------------------------
+* Feedback unit
+* ------------------------------------------------------------------------------
+* The MIM top plate faces IN. The MIM is trimmed below 1 pF so that the unit,
+* with its element's gate coupling and the switch parasitics, is 1.00 pF.
+
+.subckt sitka_csa_unit IN SIDE GATE VSS
+xcf    IN SIDE cap_cmim w=25.1u l=25.1u                     $ 0.95 pF MIM, 50 fF left for parasitics
+xel    IN SIDE GATE VSS sitka_csa_element
+.ends sitka_csa_unit
+
+* ------------------------------------------------------------------------------
+* Bootstrap divider
+* ------------------------------------------------------------------------------
+* The gate follows (1 + eta)/2 = 0.6 of the side node's swing, which cancels
+* the even-order body-effect term of the element. The element's own channel
+* capacitance, half to each end, is part of the divider. The pseudo-resistor
+* is a back-to-back pair of PMOS in the VDD well, so the bootstrapped gate can
+* rise about 0.25 V above VDD without forward-biasing a junction by more.
+
+.subckt sitka_csa_bootstrap SIDE GATE VREF VGATE VDD
+xc1    SIDE GATE cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
+xc2    GATE VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
+xpr1   mid  mid  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ off pair, tera-ohm, holds for seconds
+xpr2   mid  mid  GATE  VDD sg13_hv_pmos w=0.5u l=2u ng=1
+.ends sitka_csa_bootstrap
+
+* ------------------------------------------------------------------------------
+* CSA
+* ------------------------------------------------------------------------------
+
+.subckt sitka_csa VDD VSS IN AOUT FOUT VREF LOWRANGE RESET PTAIL NSINK NCAS PCAS VGATE
+
+* logic buffers
+xrn1   rstb  RESET    VSS VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+xrp1   rstb  RESET    VDD VDD sg13_hv_pmos w=2u   l=0.4u  ng=1
+xrn2   rst   rstb     VSS VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+xrp2   rst   rstb     VDD VDD sg13_hv_pmos w=2u   l=0.4u  ng=1
+xln1   lrb   LOWRANGE VSS VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+xlp1   lrb   LOWRANGE VDD VDD sg13_hv_pmos w=2u   l=0.4u  ng=1
+xln2   lr    lrb      VSS VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+xlp2   lr    lrb      VDD VDD sg13_hv_pmos w=2u   l=0.4u  ng=1
+
+* tail, 15 PTAIL units
+xmt    tail  PTAIL VDD  VDD  sg13_hv_pmos w=150u  l=2u   ng=15   $ 300 uA, long for low noise and high Rout
+
+* input pair, own well on the common source
+xm1    fold1 IN    tail tail sg13_hv_pmos w=1500u l=0.5u ng=150  $ 1.6 pF Cgs, a third of 9 pF lies near the thermal optimum
+xm2    fold2 VREF  tail tail sg13_hv_pmos w=1500u l=0.5u ng=150  $ matched to xm1
+
+* folding sinks, 10 NSINK units each
+xmn1   fold1 NSINK VSS  VSS  sg13_hv_nmos w=100u  l=1u   ng=10   $ 250 uA, 0.2 V saturation voltage for the output low swing
+xmn2   fold2 NSINK VSS  VSS  sg13_hv_nmos w=100u  l=1u   ng=10
+
+* NMOS cascodes, 4 NCAS units each
+xmc1   AOUT  NCAS  fold1 VSS sg13_hv_nmos w=20u   l=0.5u ng=4    $ 100 uA, 0.19 V saturation voltage
+xmc2   mirror NCAS fold2 VSS sg13_hv_nmos w=20u   l=0.5u ng=4
+
+* wide-swing PMOS cascode mirror, diode side on fold2
+xmp1   top1  mirror VDD  VDD sg13_hv_pmos w=40u   l=1u   ng=4    $ 4 mirror units, 100 uA
+xmp2   top2  mirror VDD  VDD sg13_hv_pmos w=40u   l=1u   ng=4
+xmpc1  AOUT  PCAS  top1  VDD sg13_hv_pmos w=40u   l=0.5u ng=4    $ 4 PCAS units
+xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
+
+* output compensation
+xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
+
+* feedback array
+xu0    IN  FOUT  g0 VSS sitka_csa_unit
+xu1    IN  side  gx VSS sitka_csa_unit
+xu2    IN  side  gx VSS sitka_csa_unit
+xu3    IN  side  gx VSS sitka_csa_unit
+xu4    IN  side  gx VSS sitka_csa_unit
+xu5    IN  side  gx VSS sitka_csa_unit
+xu6    IN  side  gx VSS sitka_csa_unit
+xu7    IN  side  gx VSS sitka_csa_unit
+xu8    IN  side  gx VSS sitka_csa_unit
+xu9    IN  side  gx VSS sitka_csa_unit
+
+* bootstrap dividers, unit 0 alone and units 1 to 9 together
+xb0    FOUT g0 VREF VGATE VDD sitka_csa_bootstrap
+xbx1   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx2   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx3   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx4   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx5   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx6   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx7   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx8   side gx VREF VGATE VDD sitka_csa_bootstrap
+xbx9   side gx VREF VGATE VDD sitka_csa_bootstrap
+
+* range switches
+xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz
+xslp   side  lrb  FOUT VDD sg13_hv_pmos w=40u l=0.4u  ng=4
+xshn   side  lrb  IN   VSS sg13_hv_nmos w=2u  l=0.45u ng=1   $ high range, small because its off capacitance adds to the low-range unit
+xgxoff gx    lrb  VSS  VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ idle elements off in the high range
+
+* reset switches
+xsrn   IN    rst  FOUT VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ array short, IN sits at VREF so n alone passes
+xsr0   g0    rstb VGATE VDD sg13_hv_pmos w=1u l=0.4u  ng=1   $ p alone, gate levels near 2.6 V are beyond an hv n
+xsrx1  gx    rstb rx   VDD sg13_hv_pmos w=1u l=0.4u  ng=1    $ series with xsrx2, so gx is set only in the low range
+xsrx2  rx    lrb  VGATE VDD sg13_hv_pmos w=1u l=0.4u  ng=1
+
+* wire load estimates
+cwin   IN    VSS 300f
+cwf1   fold1 VSS 50f
+cwf2   fold2 VSS 50f
+cwx    side  VSS 100f
+cwout  AOUT  VSS 100f
+cwfb   FOUT  VSS 50f
+
+.ends sitka_csa

@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# __init__.py: sitka-charge measurement package
+# ------------------------------------------------------------------------------
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class InputError(Exception):
+    pass
+
+
+def input_path(argument, name):
+    if argument is not None:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise InputError(f"no path given for {name} and SIGNOFF_DIR is not set")
+    return Path(folder) / name
+
+
+def read_text(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise InputError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot be read ({error})") from None
+
+    if not text.strip():
+        raise InputError(f"{path}: file is empty")
+
+    # Every writer ends its lines with a newline. A file without one was cut
+    # while being written, and its last number may be short but still parse.
+    if not text.endswith("\n"):
+        raise InputError(f"{path}: last line is not terminated, file looks truncated")
+
+    return text
+
+
+def read_table(path, columns):
+    rows = []
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+
+        fields = line.split()
+        if len(fields) != columns:
+            raise InputError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise InputError(f"{path}:{number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path}:{number}: non-finite value in {line!r}")
+
+        rows.append(values)
+
+    if not rows:
+        raise InputError(f"{path}: no data lines")
+    return np.array(rows)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
