@@ -1,13 +1,11 @@
 * ------------------------------------------------------------------------------
 * common.inc: electrode, references and load shared by every bench
 * ------------------------------------------------------------------------------
-* Node names: vdd, in, out, vref, ibias, lowrange, reset, tp, vcal. A bench
-* sets the parameters below and drives the charge source vq, whose ramp over
-* 100 ns of Q / 5 pF on the electrode's far plate injects Q into IN.
+* Node names: vdd, in, out, vref, ibias. A bench drives the charge source vq
+* on node eq (a ramp of Q / 5 pF over 100 ns injects Q into IN) and its own
+* logic and VCAL sources, each through 1 kohm with 10 ns edges.
 
-.param lowrange_on = 0
-.param leak_dir    = 1
-.param vcal_level  = 1.35
+.param leak_dir = 1
 
 * supply
 vvdd   vdd 0 {vdd}
@@ -29,12 +27,6 @@ rvref  vrefs vref  100
 iibias 0     ibias 10u
 ribias ibias 0     10meg
 cibias ibias 0     1p
-vvcal  vcals 0     {vcal_level}
-rvcal  vcals vcal  100
-
-* static logic through 1 kohm
-vlr    lrs   0     {lowrange_on*vdd}
-rlr    lrs   lowrange 1k
 
 * sample-and-hold load behind a closed track switch
 xtrn   out   vdd   hold 0   sg13_hv_nmos w=2u l=0.45u ng=1
