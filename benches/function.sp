@@ -8,7 +8,6 @@
 
 .include common.inc
 .include ../circuits/sitka_channel.sp
-.option klu
 
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel

@@ -38,27 +38,29 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * ------------------------------------------------------------------------------
 * The MIM top plate faces IN. The MIM is trimmed below 1 pF so that the unit,
 * with its element's gate coupling and the switch parasitics, is 1.00 pF.
-
-.subckt sitka_csa_unit IN SIDE GATE VSS
-xcf    IN SIDE cap_cmim w=25.1u l=25.1u                     $ 0.95 pF MIM, 50 fF left for parasitics
-xel    IN SIDE GATE VSS sitka_csa_element
-.ends sitka_csa_unit
-
-* ------------------------------------------------------------------------------
-* Bootstrap divider
-* ------------------------------------------------------------------------------
 * The gate follows (1 + eta)/2 = 0.6 of the side node's swing, which cancels
 * the even-order body-effect term of the element. The element's own channel
 * capacitance, half to each end, is part of the divider. The pseudo-resistor
 * is a back-to-back pair of PMOS in the VDD well, so the bootstrapped gate can
 * rise about 0.25 V above VDD without forward-biasing a junction by more.
+* Every unit has its own gate node and switches, so the units match and no
+* gate net is shared by more than one element.
 
-.subckt sitka_csa_bootstrap SIDE GATE VREF VGATE VDD
-xc1    SIDE GATE cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
-xc2    GATE VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
+.subckt sitka_csa_unit IN SIDE VREF VGATE RSTB OFF VDD VSS
+xcf    IN   SIDE cap_cmim w=25.1u l=25.1u                   $ 0.95 pF MIM, 50 fF left for parasitics
+xel    IN   SIDE gate VSS sitka_csa_element
+
+* bootstrap divider
+xc1    SIDE gate cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
+xc2    gate VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
 xpr1   mid  mid  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ off pair, tera-ohm, holds for seconds
-xpr2   mid  mid  GATE  VDD sg13_hv_pmos w=0.5u l=2u ng=1
-.ends sitka_csa_bootstrap
+xpr2   mid  mid  gate  VDD sg13_hv_pmos w=0.5u l=2u ng=1
+
+* gate switches
+xsr1   gate RSTB rx    VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ p alone, gate levels near 2.6 V are beyond an hv n
+xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ opens while the unit is idle
+xoff   gate OFF  VSS   VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ idle element held off
+.ends sitka_csa_unit
 
 * ------------------------------------------------------------------------------
 * CSA
@@ -100,41 +102,25 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 * output compensation
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
-* feedback array
-xu0    IN  FOUT  g0 VSS sitka_csa_unit
-xu1    IN  side  gx VSS sitka_csa_unit
-xu2    IN  side  gx VSS sitka_csa_unit
-xu3    IN  side  gx VSS sitka_csa_unit
-xu4    IN  side  gx VSS sitka_csa_unit
-xu5    IN  side  gx VSS sitka_csa_unit
-xu6    IN  side  gx VSS sitka_csa_unit
-xu7    IN  side  gx VSS sitka_csa_unit
-xu8    IN  side  gx VSS sitka_csa_unit
-xu9    IN  side  gx VSS sitka_csa_unit
-
-* bootstrap dividers, unit 0 alone and units 1 to 9 together
-xb0    FOUT g0 VREF VGATE VDD sitka_csa_bootstrap
-xbx1   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx2   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx3   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx4   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx5   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx6   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx7   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx8   side gx VREF VGATE VDD sitka_csa_bootstrap
-xbx9   side gx VREF VGATE VDD sitka_csa_bootstrap
+* feedback array, unit 0 always in the loop
+xu0    IN FOUT VREF VGATE rstb VSS VDD VSS sitka_csa_unit
+xu1    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu2    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu3    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu4    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu5    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu6    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu7    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu8    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu9    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz
 xslp   side  lrb  FOUT VDD sg13_hv_pmos w=40u l=0.4u  ng=4
 xshn   side  lrb  IN   VSS sg13_hv_nmos w=2u  l=0.45u ng=1   $ high range, small because its off capacitance adds to the low-range unit
-xgxoff gx    lrb  VSS  VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ idle elements off in the high range
 
 * reset switches
 xsrn   IN    rst  FOUT VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ array short, IN sits at VREF so n alone passes
-xsr0   g0    rstb VGATE VDD sg13_hv_pmos w=1u l=0.4u  ng=1   $ p alone, gate levels near 2.6 V are beyond an hv n
-xsrx1  gx    rstb rx   VDD sg13_hv_pmos w=1u l=0.4u  ng=1    $ series with xsrx2, so gx is set only in the low range
-xsrx2  rx    lrb  VGATE VDD sg13_hv_pmos w=1u l=0.4u  ng=1
 
 * wire load estimates
 cwin   IN    VSS 300f
