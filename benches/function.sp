@@ -7,7 +7,10 @@
 * fall 2 us later returns the charge. VCAL moves only while TP is low.
 
 .include common.inc
+.include nodeset.inc
 .include ../circuits/sitka_channel.sp
+
+.option klu
 
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
@@ -37,7 +40,7 @@ rvcal  vcals vcal 100
 
 .control
 save v(out)
-tran 20n 136u
+tran 20n 136u 0 0.2u
 
 * baseline 100 ns before each edge, peak within 1.5 us after it
 meas tran b1 find v(out) at=19.9u

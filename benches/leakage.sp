@@ -7,7 +7,10 @@
 * ------------------------------------------------------------------------------
 
 .include common.inc
+.include nodeset.inc
 .include ../circuits/sitka_channel.sp
+
+.option klu
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vlr    lowrange 0 0
