@@ -2,14 +2,14 @@
 * nodeset.inc: operating-point hints for the channel instance xchan
 * ------------------------------------------------------------------------------
 * KLU does not find the operating point from zero. These levels, rounded from
-* an operating point at ff_cold and tied to VDD where the node follows it,
+* operating points at ff_cold and ss_hot, tied to VDD where the node follows it,
 * are close enough at every corner.
 
 * bias lines
 .nodeset v(xchan.xcore.bn)=0.89         v(xchan.xcore.bp)={vdd-0.96}
 +        v(xchan.xcore.ncas)=1.03       v(xchan.xcore.nsink)=0.82
 +        v(xchan.xcore.pcas)={vdd-1.23} v(xchan.xcore.ptail)={vdd-1.12}
-+        v(xchan.xcore.vgate)={vdd-1.11}
++        v(xchan.xcore.vgate)=2.48
 
 * bias internals
 .nodeset v(xchan.xcore.xbias.in_d)=0.30        v(xchan.xcore.xbias.nc_s)=0.22
@@ -24,7 +24,7 @@
 
 * CSA
 .nodeset v(in)=1.35                          v(xchan.csaout)=1.35
-+        v(xchan.xcore.xcsa.side)=1.35       v(xchan.xcore.xcsa.tail)={vdd-1.64}
++        v(xchan.xcore.xcsa.side)=1.35       v(xchan.xcore.xcsa.tail)=1.95
 +        v(xchan.xcore.xcsa.fold1)=0.23      v(xchan.xcore.xcsa.fold2)=0.25
 +        v(xchan.xcore.xcsa.mirror)={vdd-1.02}
 +        v(xchan.xcore.xcsa.top1)={vdd-0.27} v(xchan.xcore.xcsa.top2)={vdd-0.27}
@@ -35,8 +35,8 @@
 +        v(xchan.xcore.xbuf.fpr)={vdd-0.41}  v(xchan.xcore.xbuf.gn)=0.76
 +        v(xchan.xcore.xbuf.gp)={vdd-0.80}   v(xchan.xcore.xbuf.nab)=1.59
 +        v(xchan.xcore.xbuf.nab1)=0.73       v(xchan.xcore.xbuf.nc)=1.13
-+        v(xchan.xcore.xbuf.nl)=0.84         v(xchan.xcore.xbuf.pab)=1.67
++        v(xchan.xcore.xbuf.nl)=0.84         v(xchan.xcore.xbuf.pab)=1.30
 +        v(xchan.xcore.xbuf.pab1)={vdd-0.82} v(xchan.xcore.xbuf.pc)={vdd-1.41}
 +        v(xchan.xcore.xbuf.tl)={vdd-0.77}   v(xchan.xcore.xbuf.tn)=0.51
-+        v(xchan.xcore.xbuf.tp)={vdd-1.45}   v(xchan.xcore.xbuf.zn)=1.35
++        v(xchan.xcore.xbuf.tp)=2.15   v(xchan.xcore.xbuf.zn)=1.35
 +        v(xchan.xcore.xbuf.zp)=1.35

@@ -58,7 +58,7 @@ xpr2   mid  mid  gate  VDD sg13_hv_pmos w=0.5u l=2u ng=1
 
 * gate switches
 xsr1   gate RSTB rx    VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ p alone, gate levels near 2.6 V are beyond an hv n
-xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ opens while the unit is idle
+xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1   $ long, so nine idle units leave VGATE unloaded in RESET
 xoff   gate OFF  VSS   VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ idle element held off
 .ends sitka_csa_unit
 

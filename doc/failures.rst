@@ -1,0 +1,134 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst: design failures with their causes and fixes
+.. ----------------------------------------------------------------------------
+
+=============================
+sitka-charge design failures
+=============================
+
+Each failure met while building the channel is kept here with its cause and
+its fix, or the reason it is still open.
+
+1 Element gate has no DC level with RESET low
+==============================================
+
+With RESET low, every operating-point run ended with OUT at a rail. A DC
+sweep of RESET from VDD to 0 showed the cause: once the gate switches open,
+unit 0's gate falls from the replica level to about 0.3 V, the element turns
+off and IN loses its DC path. The back-to-back PMOS pseudo-resistor passes
+well under 1 pA, which is less than the leakage of the off switch on the
+gate node (0.1 pA at tt, 19 pA at ff_hot). In operation the gate holds its
+RESET level on its capacitors for milliseconds, so the transient benches are
+valid, but the level is not held indefinitely.
+
+A first DC sweep with a 1 Gohm bench resistor on the gate suggested 60 pA of
+leakage. That figure was the sweep's residual error on a high-impedance node
+and vanished with ``abstol=1e-15``, so DC results on such nodes are checked
+with a tight abstol.
+
+Status: open, listed as ``element_gate_dc``. A current-limited
+pseudo-resistor biased from the NSINK line, with a guarded off switch, held
+the gate within 8 mV of VGATE in unit runs at every corner, with a restoring
+time constant of 1.7 to 8.5 ms. It still has to be run on the channel
+benches.
+
+2 No operating point from zero with KLU
+=======================================
+
+KLU runs the transient benches about 15 times faster than the default
+sparse solver (the function bench took 19 s against 280 s at tt), but from
+all-zero node voltages its operating point failed at ff_cold. The benches now
+include ``benches/nodeset.inc``, operating-point hints for the bias, CSA and
+buffer nodes rounded from an ff_cold solution and tied to VDD where the node
+follows it. With RESET high at t = 0 the operating point converges at every
+corner, in some corners through ngspice's transient fallback, which the
+RESET pulse that follows makes harmless.
+
+3 Baseline still moving when the charge arrives
+===============================================
+
+The first gain and recovery decks put the charge 7 µs after RESET. When
+RESET opens, the 1 nA leakage has to build its offset of about 30 mV across
+unit 0's element with the 30 µs time constant, so the baseline was still
+moving by about 0.8 mV/µs. That drift would have appeared as about 3 % of
+full scale in the recovery residual and 2 % in the held share of a 10 %
+charge. The charges now arrive at 100 µs (150 µs in the recovery bench),
+after more than three time constants.
+
+4 Replica start-up
+==================
+
+The self-biased replica of the discharge element has a second stable state
+at a very low current, in which VGATE stays far below its level. A start-up
+branch now pulls r_x up from a small BP-derived current and releases it once
+a copy of the replica device sees VGATE near its level. Its pull-down on r_pg
+returns to VREF, so it has no drive in operation. The startup bench holds the
+replica nodes to their operating point at every corner.
+
+5 Replica current into VREF
+===========================
+
+The replica's key device has its source at VREF, so the channel draws 0.3 to
+0.5 µA from VREF, while the plan's pin table asks for no DC current. Through
+the bench's 100 ohm it moves VREF by under 50 µV. The pin table in the README
+states the current.
+
+6 Range ratio below 9.9
+=======================
+
+The range ratio is 9.80 to 9.83 at every corner and under mismatch, inside
+the 9.7 to 10.3 row but outside the 9.9 to 10.1 stretch row. Unit 0 carries
+about 2 % more parasitic feedback capacitance than the other units, mostly
+from the range switches that sit across IN and FOUT in the high range.
+Status: stretch row printed as missed. Smaller range switches or a matching
+dummy on units 1 to 9 would close it.
+
+7 Idle gate switches loading VGATE during RESET
+===============================================
+
+The first corner run missed recovery at ss_hot (2.41 % of full scale,
+high range, negative charge) and hold at ff_cold (89.83 %). At ss_hot the
+discharge time constant was 55 µs instead of about 37 µs. During RESET each
+idle unit's gate sits at VSS, so its rx node is at VSS too and its open
+switch xsr2 (1 µm by 0.4 µm) leaks from VGATE to ground. At 85 C the nine
+switches pulled the replica output 50 mV low. Unit 0's gate was sampled at
+that level when RESET fell, and VGATE then recovered over about 100 µs while
+the gate kept the low value, so the element ran about 20 % high in
+resistance.
+
+Attempt 1: xsr2 became 0.5 µm by 2 µm, which removes the short-channel
+leakage and keeps the gate's RESET settling well under 2 µs. VGATE then
+holds its level through RESET, and recovery at ss_hot fell to 0.59 %. Hold
+at ff_cold stayed at 89.81 %.
+
+Attempt 2: the replica's rppd resistor was lengthened by 5 % (176.6 µm to
+185.4 µm) to raise the element resistance. Hold at ff_cold rose only to
+89.92 %, while recovery at ss_hot broke down to 17.7 %, because the lower
+gate overdrive leaves too little element current at full scale when VDD is
+3.0 V. Reverted.
+
+Attempt 3: the element was lengthened from 22 to 23 devices at the same
+overdrive. Hold at ff_cold reached 90.40 %, but recovery failed at ss_cold
+(10.4 %) and ss_hot (19.4 %) for the same reason. Reverted.
+
+Status: attempt 1 is kept. Recovery is met at every corner, and hold at
+ff_cold stays 0.2 % short. The window between the fast corner's hold and
+the slow corners' full-scale discharge is narrower than the plan assumed,
+because the element's current at full scale, not its small-signal
+resistance, sets the recovery at 3.0 V. Widening it needs more gate
+headroom at the slow corners or a lower element nonlinearity, not a change
+of the nominal resistance.
+
+8 Replica too slow for the low range at power-up
+================================================
+
+The startup bench settles only at ff_cold (57 µs). In the low range, RESET
+connects all ten unit gates to VGATE, about 12 pF on top of the replica's own
+5 pF hold capacitor, and they start from 0 V. The replica charges them with
+well under 1 µA, so VGATE is still about 60 mV low at tt when RESET falls
+20 µs after the supply ramp, and the gates keep that level. In the high range
+the channel settles in 52 to 105 µs at tt, ss_cold, ff_cold and ff_hot.
+
+Status: open, listed as the startup row. A stronger replica output stage or
+a smaller hold capacitor is needed, so that VGATE settles within the RESET
+time that follows the ramp.
