@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/sitka.toml
-BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop startup power function
+BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop startup power function range
 
 .PHONY: all channel test signoff check $(BENCHES)
 

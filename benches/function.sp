@@ -12,47 +12,51 @@
 
 .option klu
 
+* The kick of a range change and RESET on IN stops the default step control
+* at the cold corners.
+.option trtol=1
+
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vq     eq 0 0
 
-* range: low from 60 us to 110 us
-vlr    lrs 0 pwl(0 0 60u 0 60.01u {vdd} 110u {vdd} 110.01u 0)
+* range: low from 190 us to 380 us
+vlr    lrs 0 pwl(0 0 190u 0 190.01u {vdd} 380u {vdd} 380.01u 0)
 rlr    lrs lowrange 1k
 
-* RESET at power-up and after each range change
-vrst   rsts 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 61u 0 61.01u {vdd} 63u {vdd} 63.01u 0
-+                 111u 0 111.01u {vdd} 113u {vdd} 113.01u 0)
+* RESET for 100 us at power-up and after each range change
+vrst   rsts 0 pwl(0 {vdd} 100u {vdd} 100.01u 0 191u 0 191.01u {vdd} 291u {vdd} 291.01u 0
++                 381u 0 381.01u {vdd} 481u {vdd} 481.01u 0)
 rrst   rsts reset 1k
 
-* test pulses at 20, 40, 80, 100 and 130 us
-vtp    tps 0 pwl(0 0 20u 0 20.01u {vdd} 22u {vdd} 22.01u 0
-+                40u 0 40.01u {vdd} 42u {vdd} 42.01u 0
-+                80u 0 80.01u {vdd} 82u {vdd} 82.01u 0
-+                100u 0 100.01u {vdd} 102u {vdd} 102.01u 0
-+                130u 0 130.01u {vdd} 132u {vdd} 132.01u 0)
+* test pulses at 150, 170, 340, 360 and 530 us
+vtp    tps 0 pwl(0 0 150u 0 150.01u {vdd} 152u {vdd} 152.01u 0
++                170u 0 170.01u {vdd} 172u {vdd} 172.01u 0
++                340u 0 340.01u {vdd} 342u {vdd} 342.01u 0
++                360u 0 360.01u {vdd} 362u {vdd} 362.01u 0
++                530u 0 530.01u {vdd} 532u {vdd} 532.01u 0)
 rtp    tps tp 1k
 
 * VCAL levels: +0.6 V, -0.6 V, +1.3 V, -1.3 V, +0.6 V about VREF
-vvcal  vcals 0 pwl(0 1.95 30u 1.95 30.01u 0.75 70u 0.75 70.01u 2.65
-+                  90u 2.65 90.01u 0.05 120u 0.05 120.01u 1.95)
+vvcal  vcals 0 pwl(0 1.95 160u 1.95 160.01u 0.75 300u 0.75 300.01u 2.65
++                  350u 2.65 350.01u 0.05 450u 0.05 450.01u 1.95)
 rvcal  vcals vcal 100
 
 .control
 save v(out)
-tran 20n 136u 0 0.2u
+tran 20n 536u 0 0.5u
 
 * baseline 100 ns before each edge, peak within 1.5 us after it
-meas tran b1 find v(out) at=19.9u
-meas tran p1 min  v(out) from=20u to=21.5u
-meas tran b2 find v(out) at=39.9u
-meas tran p2 max  v(out) from=40u to=41.5u
-meas tran b3 find v(out) at=79.9u
-meas tran p3 min  v(out) from=80u to=81.5u
-meas tran b4 find v(out) at=99.9u
-meas tran p4 max  v(out) from=100u to=101.5u
-meas tran b5 find v(out) at=129.9u
-meas tran p5 min  v(out) from=130u to=131.5u
+meas tran b1 find v(out) at=149.9u
+meas tran p1 min  v(out) from=150u to=151.5u
+meas tran b2 find v(out) at=169.9u
+meas tran p2 max  v(out) from=170u to=171.5u
+meas tran b3 find v(out) at=339.9u
+meas tran p3 min  v(out) from=340u to=341.5u
+meas tran b4 find v(out) at=359.9u
+meas tran p4 max  v(out) from=360u to=361.5u
+meas tran b5 find v(out) at=529.9u
+meas tran p5 min  v(out) from=530u to=531.5u
 
 * expected steps, inverting
 let ccal = 1.5e-15*18.21*18.21 + 4*18.21*40e-18

@@ -15,13 +15,13 @@
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge ramp at 100 us, once the leakage offset has settled
-vq     eq 0 pwl(0 0 100u 0 100.1u {fraction*full_charge/5p})
+* charge ramp at 200 us, once the leakage offset has settled
+vq     eq 0 pwl(0 0 200u 0 200.1u {fraction*full_charge/5p})
 
-* controls, RESET high until 3 us
+* controls, RESET high until 100 us so the replica charges all ten gates
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+vrst   rsts     0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
@@ -39,9 +39,9 @@ foreach r 0 1
   foreach f 0.5 -0.5
     alterparam fraction = $f
     reset
-    tran 20n 102u 0 1u
-    meas tran low  min v(out) from=100u to=102u
-    meas tran high max v(out) from=100u to=102u
+    tran 20n 202u 0 1u
+    meas tran low  min v(out) from=200u to=202u
+    meas tran high max v(out) from=200u to=202u
     if $f > 0
       let peaks[k] = low
     else

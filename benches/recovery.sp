@@ -15,13 +15,14 @@
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge ramp at 150 us, once the leakage offset has settled
-vq     eq 0 pwl(0 0 150u 0 150.1u {fraction*full_charge/5p})
+* charge ramp at 450 us, once the leakage offset has settled
+vq     eq 0 pwl(0 0 450u 0 450.1u {fraction*full_charge/5p})
 
-* controls, RESET high until 3 us
+* Controls, RESET high until 300 us. At ss_hot the replica needs that long to
+* charge all ten gates from the start-up state.
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+vrst   rsts     0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
@@ -40,9 +41,9 @@ foreach r 0 1
     foreach f 1 -1
       alterparam fraction = $f
       reset
-      tran 50n 351u 0 0.5u
-      meas tran base find v(out) at=149.9u
-      meas tran after find v(out) at=350u
+      tran 50n 651u 0 0.5u
+      meas tran base find v(out) at=449.9u
+      meas tran after find v(out) at=650u
       let residual[index] = 100*abs(after - base)/0.75
       let worst = max(worst, residual[index])
       let index = index + 1

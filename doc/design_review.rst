@@ -92,10 +92,12 @@ sign-off row or run that covers it. Rows marked pending are on
        old level, so the low range discharges 10 pF through one element and
        leaves about half of full scale after 200 µs.
      - high
-     - RESET is required after every LOWRANGE change, at least 2 µs wide
-       (pin table of the README).
-     - Row function: the bench changes range in both directions, each
-       change followed by a 2 µs RESET and test pulses.
+     - RESET is required for at least 100 µs after every LOWRANGE change
+       (pin table of the README). Without it the residual 200 µs after a
+       full-scale charge was 43 % (to the low range) and 91 % (to the high
+       range) at tt, and with a 2 µs RESET still 2.6 % to the low range.
+     - Own row range_change (bench range, a full-scale charge after a change
+       in each direction) and row function, which changes range both ways.
    * - 11
      - Gain and ENC are required on the extracted layout, but the benches
        use the hand-written CSA. 70 fF of extra IN-to-OUT capacitance at the

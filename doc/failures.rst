@@ -111,24 +111,42 @@ Attempt 3: the element was lengthened from 22 to 23 devices at the same
 overdrive. Hold at ff_cold reached 90.40 %, but recovery failed at ss_cold
 (10.4 %) and ss_hot (19.4 %) for the same reason. Reverted.
 
-Status: attempt 1 is kept. Recovery is met at every corner, and hold at
-ff_cold stays 0.2 % short. The window between the fast corner's hold and
-the slow corners' full-scale discharge is narrower than the plan assumed,
-because the element's current at full scale, not its small-signal
-resistance, sets the recovery at 3.0 V. Widening it needs more gate
-headroom at the slow corners or a lower element nonlinearity, not a change
-of the nominal resistance.
+Status: attempt 1 is kept. Recovery is met at every corner (worst 0.64 %
+at ss_hot, once the recovery bench holds RESET for 300 µs at its start, see
+section 9), and hold at ff_cold stays 0.17 % short at 89.83 %. The window
+between the fast corner's hold and the slow corners' full-scale discharge is
+narrower than the plan assumed, because the element's current at full
+scale, not its small-signal resistance, sets the recovery at 3.0 V.
+Widening it needs more gate headroom at the slow corners or a lower element
+nonlinearity, not a change of the nominal resistance.
 
 8 Replica too slow for the low range at power-up
 ================================================
 
-The startup bench settles only at ff_cold (57 µs). In the low range, RESET
+The startup bench never settles in the low range. In the low range, RESET
 connects all ten unit gates to VGATE, about 12 pF on top of the replica's own
 5 pF hold capacitor, and they start from 0 V. The replica charges them with
 well under 1 µA, so VGATE is still about 60 mV low at tt when RESET falls
-20 µs after the supply ramp, and the gates keep that level. In the high range
-the channel settles in 52 to 105 µs at tt, ss_cold, ff_cold and ff_hot.
+20 µs after the supply ramp, and the gates keep that level. The high range
+settles in 50 to 97 µs at tt, ss_cold, ff_cold and ff_hot. At ss_hot the
+unit-0 gate then drifts with the switch leakage (section 1).
 
-Status: open, listed as the startup row. A stronger replica output stage or
+Status: open, listed as the startup row and as replica_drive. A stronger replica output stage or
 a smaller hold capacitor is needed, so that VGATE settles within the RESET
 time that follows the ramp.
+
+9 RESET too short after a change to the low range
+=================================================
+
+A change of LOWRANGE without RESET leaves the nine switched gates off, or at
+their old level. A full-scale charge then left 43 % of full scale after
+200 µs on a change to the low range and 91 % on a change to the high range
+(range bench at tt, RESET pulse removed). With a 2 µs RESET the change to the
+low range still left 2.6 %. RESET connects the nine gates, which sat at VSS
+in the high range, to VGATE, and the replica needs tens of microseconds to
+charge them, so they were sampled low. The pin table now asks for at least
+100 µs of RESET after every range change, and the range bench and its own
+row range_change hold a full-scale charge after a change in each direction
+to the recovery limit. The benches that run the low range hold RESET for
+100 µs at their start for the same reason, and the recovery bench, whose
+residual is the most sensitive to the gate level, holds it for 300 µs.

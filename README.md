@@ -55,18 +55,49 @@ The pins of `sitka_channel` are listed below.
 | TP | logic | 0 or VDD | Rising edge steps the calibration plate from VREF to VCAL |
 | VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) |
 
-RESET must be asserted for at least 2 µs at power-up, after an overload and
-after every change of LOWRANGE. A range change leaves the nine switched gates
-at their old level, or off, until RESET sets them again, so without it the low
-range discharges 10 pF through one element.
+RESET must be asserted until at least 20 µs after the supply is up, after an
+overload, and for at least 100 µs after every change of LOWRANGE. A range
+change leaves the nine switched gates off, or at their old level, until RESET
+sets them again, so without it the low range discharges 10 pF through one
+element. The replica needs the 100 µs to charge the nine gates that a change
+to the low range connects to VGATE. From the power-up state it needs up to
+300 µs at ss_hot in the low range, which the startup row does not meet yet.
 
 ## 3 Results
 
 The figures below come from the schematic (hand-written subcircuits with
-estimated wire loads), simulated by `signoff run signoff/sitka.toml` RESULTS_RUN.
+estimated wire loads), simulated by `signoff run signoff/sitka.toml` on 2026-12-22 on the
+circuits and benches of the commit that added this table (its report
+`build/signoff/sitka/spec/table.md`).
 No layout is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+The table lists every row of the sign-off at its worst corner.
+
+| Row | Limit | Worst | Corner | Other extreme | Status |
+|---|---|---|---|---|---|
+| Electrode leakage (nA) | 0.98 to 1.02 | 1.0013 | all | 1.0013 | met |
+| High-range gain (mV/fC) | 0.85 to 1.15 | 1.1316 | ff_cold | 0.9263 (ss_hot) | met |
+| Range ratio | 9.7 to 10.3 | 9.779 | ss_hot | 9.821 | met |
+| Range ratio, 20 mismatch samples | 9.7 to 10.3 | 9.806 | tt | 9.826 | met |
+| Range ratio, stretch | 9.9 to 10.1 | 9.806 | tt | 9.826 | missed (stretch) |
+| High-range ENC (e) | at most 800 | 783 | ss_hot | 503 (ff_cold) | met |
+| High-range ENC, stretch (e) | at most 500 | 783 | ss_hot | 503 (ff_cold) | missed (stretch) |
+| High-range INL (%FS) | at most 1 | 0.567 | ff_cold | 0.300 | met |
+| Low-range INL (%FS) | at most 1 | 0.556 | ff_cold | 0.246 | met |
+| Recovery residual after 200 µs (%FS) | at most 1 | 0.640 | ss_hot | 0.073 | met |
+| Held share after 2 µs (%) | at least 90 | 89.83 | ff_cold | 94.33 | missed, pending |
+| CSA phase margin, high range (deg) | at least 55 | 90.1 | ff_cold | 92.2 | met |
+| CSA phase margin, low range (deg) | at least 55 | 76.6 | ss_cold | 78.8 | met |
+| Buffer phase margin (deg) | at least 55 | 64.8 | ff_cold | 73.1 | met |
+| Start-up settling (µs) | at most 500 | not settled | all | not settled | missed, pending |
+| Power at tt (mW) | at most 7 | 3.07 | tt | 3.07 | met |
+| Test-pulse step error at tt (%) | at most 5 | 3.50 | tt | 3.50 | met |
+| Test-pulse step error (%) | at most 5 | 3.85 | ff_hot | 3.29 | met |
+| Residual after a range change (%FS), own row | at most 1 | 0.832 | ss_hot | 0.036 | met |
+| Model rows | | | | | not built, pending |
+
+The high-range loop crosses over at 6 to 9 MHz, lower than the plan's estimate
+of 20 to 35 MHz, with the large margins above.
 
 Rows not met, and parts not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints after every run.
