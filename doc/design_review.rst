@@ -128,4 +128,6 @@ sign-off row or run that covers it. Rows marked pending are on
        runs at every corner with a restoring time constant of 1.7 to 8.5 ms.
        It has not been run on the channel benches yet.
      - Pending (``element_gate_dc``). The transient benches start from a
-       RESET pulse and run for under 0.4 ms.
+       RESET pulse and run for under 0.7 ms. The loop and noise benches
+       hold the RESET state at DC with 1 GH inductors across the reset
+       switches, which are open circuits in the band.
