@@ -14,7 +14,10 @@ specification and the plan, and a second reading of the plan followed. Each
 finding below was worked as a concrete case and fixed in the plan or the
 circuit. The table gives the failing case, its severity, the fix and the
 sign-off row or run that covers it. Rows marked pending are on
-``signoff/pending`` until their bench or part exists.
+``signoff/pending`` until their bench or part exists. The figures in the table
+are the review's hand calculations, except rows 10 and 13, which come from
+schematic simulations of 2026-12-22 (range bench at tt, and DC sweeps of
+RESET).
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,9 @@ sitka-charge design failures
 =============================
 
 Each failure met while building the channel is kept here with its cause and
-its fix, or the reason it is still open.
+its fix, or the reason it is still open. Every figure comes from the schematic,
+simulated on 2026-12-22 with ``signoff sim`` on the bench and corner named
+beside it, or from the sign-off run of the README's results table.
 
 1 Element gate has no DC level with RESET low
 ==============================================
