@@ -17,7 +17,7 @@ sign-off row or run that covers it. Rows marked pending are on
 ``signoff/pending`` until their bench or part exists. The figures in the table
 are the review's hand calculations, except rows 10 and 13, which come from
 schematic simulations of 2026-12-22 (range bench at tt, and DC sweeps of
-RESET).
+RESET and unit leakage runs at tt, ff_hot and ss_cold).
 
 .. list-table::
    :header-rows: 1
