@@ -16,7 +16,6 @@
 * at the cold corners.
 .option trtol=1
 
-
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vq     eq 0 0
 

@@ -33,7 +33,6 @@ foreach q 375e-15 -375e-15
   alterparam charge = $q
   reset
   tran 20n 102u 0 1u
-  meas tran base find v(out) at=99.9u
   meas tran low  min  v(out) from=100u to=102u
   meas tran high max  v(out) from=100u to=102u
   if $q > 0

@@ -53,7 +53,7 @@ xel    IN   SIDE gate VSS sitka_csa_element
 * bootstrap divider
 xc1    SIDE gate cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
 xc2    gate VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
-xpr1   mid  mid  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ off pair, tera-ohm, holds for seconds
+xpr1   mid  mid  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ off pair, tera-ohm, weaker than the switch leakage at DC
 xpr2   mid  mid  gate  VDD sg13_hv_pmos w=0.5u l=2u ng=1
 
 * gate switches
