@@ -1,68 +1,68 @@
 * sitka_buffer loop gain into its load by Tian's method
-
 * ------------------------------------------------------------------------------
 * buffer_loop.sp: buffer phase margin into the track load
 * ------------------------------------------------------------------------------
+* The buffer's loop is broken between OUT (out) and its inverting input
+* (buffb), inside the whole channel, so the bias lines carry the CSA, injector
+* and buffer as their loads and OUT drives the track switch and hold capacitor
+* of common.inc.
 
-.include ../circuits/sitka_bias.sp
-.include ../circuits/sitka_buffer.sp
-
-* ------------------------------------------------------------------------------
-* Supply, reference and bias
-* ------------------------------------------------------------------------------
-
-vdd     vdd     0       {vdd}
-vidd    vdd     vddbuf  0
-vref    vrefsrc 0       1.35
-rref    vrefsrc vref    100
-iibias  0       ibias   10u
-ribias  ibias   0       10meg
-cibias  ibias   0       1p
-vreset  rstsrc  0       0
-rreset  rstsrc  reset   1k
-
-xbias   vdd 0 ibias vref reset ptail nsink ncas pcas bn bp vgate sitka_bias
-cptail  ptail   0       0.1p
-cnsink  nsink   0       0.1p
-cncas   ncas    0       0.1p
-cpcas   pcas    0       0.1p
-cvgate  vgate   0       0.1p
+.include common.inc
+.include nodeset.inc
+.include ../circuits/sitka_channel.sp
 
 * ------------------------------------------------------------------------------
-* Buffer, track switch and hold capacitor
+* Channel with the buffer loop brought out
 * ------------------------------------------------------------------------------
 
-* loop broken between OUT (a) and INN (b)
-xbuf    vddbuf 0 vref b a bn bp sitka_buffer
-vi      b       a       dc 0 ac 0
-ii      0       b       dc 0 ac 0
+.subckt buffer_channel VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL BUFFB
+xcore  VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL csaout csaout BUFFB sitka_core
+.ends buffer_channel
 
-xswn    a vdd   hold 0   sg13_hv_nmos w=2u l=0.45u ng=1
-xswp    a 0     hold vdd sg13_hv_pmos w=4u l=0.4u  ng=1
-xchold  hold    0       cap_cmim w=36.46u l=36.46u
+xchan  vdd 0 in out vref ibias lowrange reset tp vcal buffb buffer_channel
+vq     eq 0 0
+
+* RESET is held asserted so the channel has a DC operating point with the
+* CSA at VREF. The buffer's loop does not pass through the feedback array.
+vlr    lrs   0 0
+rlr    lrs   lowrange 1k
+vrst   rsts  0 {vdd}
+rrst   rsts  reset    1k
+vtp    tps   0 0
+rtp    tps   tp       1k
+vvcal  vcals 0 1.35
+rvcal  vcals vcal     100
+
+* Tian probe
+vi     buffb out dc 0 ac 0
+ii     0     buffb dc 0 ac 0
 
 .control
-save v(a) v(b) v(vref) i(vi) i(vidd)
+save v(out) v(buffb) v(vref) v(xchan.csaout) i(vi) i(vvdd)
 
 * operating point
 op
-let idd_ua    = i(vidd)*1e6
-let offset_mv = (v(a)-v(vref))*1e3
-echo "idd_ua = $&idd_ua"
+let supply_ua = -i(vvdd)*1e6
+let offset_mv = (v(out)-v(xchan.csaout))*1e3
+echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
+
+* A failed operating point silently turns into a transient one, so OUT is
+* checked before the margin is trusted.
+let op_ok = abs(v(out) - 1.35) lt 0.05
 
 * voltage injection
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 10 1g
-let vb1 = v(b)
+let vb1 = v(buffb)
 let iv1 = i(vi)
 
 * current injection
 alter vi acmag=0
 alter ii acmag=1
 ac dec 20 10 1g
-let vb2 = v(b)
+let vb2 = v(buffb)
 let iv2 = i(vi)
 * op writes plot op1, so the voltage-injection run is plot ac1
 let vb1 = ac1.vb1
@@ -78,7 +78,7 @@ echo "dc_loop_gain_db = $&dc_loop_gain_db"
 * a failed meas keeps its old value, so preset both results to impossible ones
 let unity_hz = -1
 let ph_deg   = -1000
-if lmag[0] > 0 and abs(lph[0]) < 20
+if op1.op_ok and lmag[0] > 0 and abs(lph[0]) < 20
   meas ac unity_hz when lmag=0 fall=1
 end
 if unity_hz > 0
@@ -90,7 +90,7 @@ if ph_deg > -999
   echo "unity_mhz = $&unity_mhz"
   echo "pm_deg = $&pm_deg"
 else
-  echo "ERROR: loop gain not positive at DC or no unity crossing"
+  echo "ERROR: operating point off, loop gain not positive at DC or no unity crossing"
 end
 .endc
 

@@ -1,7 +1,9 @@
 * sitka-charge gain bench: high-range charge gain
 * ------------------------------------------------------------------------------
-* gain.sp: high-range gain from charges of both signs
+* gain.sp: high-range OUT waveforms for charges of both signs
 * ------------------------------------------------------------------------------
+* Writes gain_pos.dat and gain_neg.dat (time, OUT) to the run folder for the
+* post script python3 -m sitka.transient gain.
 
 .include common.inc
 .include nodeset.inc
@@ -9,45 +11,41 @@
 
 .option klu
 
+* The kick of RESET's fall and the replica boost's turn-off on IN stops the
+* default step control.
+.option trtol=1
+
 .param charge = 375f
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge ramp at 100 us, once the leakage offset has settled
-vq     eq 0 pwl(0 0 100u 0 100.1u {charge/5p})
+* charge at 260 us, 200 us after RESET falls
+vq     eq 0 pwl(0 0 260u 0 260.1u {charge/5p})
 
-* static controls, RESET high until 3 us
+* static controls, RESET for the 60 us of the pin table
 vlr    lowrange 0 0
-vrst   rsts     0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+vrst   rsts     0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
 
 .control
+set wr_singlescale
+set wr_vecnames = false
 save v(out)
-let peak = vector(2)
-let index = 0
 
-* one run per sign, peak within 2 us of the charge
-foreach q 375e-15 -375e-15
-  alterparam charge = $q
-  reset
-  tran 20n 102u 0 1u
-  meas tran low  min  v(out) from=100u to=102u
-  meas tran high max  v(out) from=100u to=102u
-  if $q > 0
-    let peak[index] = low
-  else
-    let peak[index] = high
-  end
-  let index = index + 1
-end
+* Each run starts from an empty plot list, so a failed run leaves no data
+* that the next wrdata could write under its name.
+alterparam charge = 375e-15
+reset
+destroy all
+tran 20n 262u 0 1u
+wrdata gain_pos.dat v(out)
 
-let peak_pos_v = peak[0]
-let peak_neg_v = peak[1]
-let gain_high = (peak_neg_v - peak_pos_v)/750e-15*1e-12
-echo "peak_pos_v = $&peak_pos_v"
-echo "peak_neg_v = $&peak_neg_v"
-echo "gain_high = $&gain_high"
+alterparam charge = -375e-15
+reset
+destroy all
+tran 20n 262u 0 1u
+wrdata gain_neg.dat v(out)
 .endc
 .end

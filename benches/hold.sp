@@ -1,7 +1,12 @@
 * sitka-charge hold bench: share of the peak held after 2 us
 * ------------------------------------------------------------------------------
-* hold.sp: held share 2 us after the peak, both signs and ranges
+* hold.sp: OUT waveforms after 10% and 100% charges, both signs and ranges
 * ------------------------------------------------------------------------------
+* Writes hold_START_RANGE_FRACTION_leakDIR.dat (time, OUT) to the run folder
+* for the post script python3 -m sitka.transient hold. START reset runs
+* begin with the 60 us RESET of the pin table and take the charge 200 us after
+* it. START op runs keep RESET low and begin from the DC operating point, so
+* they take the charge at 10 us.
 
 .include common.inc
 .include nodeset.inc
@@ -9,69 +14,75 @@
 
 .option klu
 
+* The kick of RESET's fall and the replica boost's turn-off on IN stops the
+* default step control.
+.option trtol=1
+
 .param range       = 0
 .param fraction    = 1
+.param pulsed      = 1
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
+.param charge_at   = {pulsed > 0.5 ? 260u : 10u}
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge ramp at 200 us, once the leakage offset has settled
-vq     eq 0 pwl(0 0 200u 0 200.1u {fraction*full_charge/5p})
+vq     eq 0 pwl(0 0 {charge_at} 0 {charge_at + 100n} {fraction*full_charge/5p})
 
-* controls, RESET high until 100 us so the replica charges all ten gates
+* controls
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+vrst   rsts     0 pwl(0 {pulsed*vdd} 60u {pulsed*vdd} 60.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
 
 .control
+* gate hint from the RESET-high point of this corner, for the runs that
+* start from the RESET-low point
+alterparam pulsed = 1
+reset
+op
+let gate_hint = v(xchan.xcore.vgate) + 0.01
+alterparam gate_guess = $&gate_hint
+set wr_singlescale
+set wr_vecnames = false
 save v(out)
-let worst = 1000
-let index = 0
-let held = vector(16)
 
-* 10% and 100% of full scale, every sign of charge and leakage, both ranges
-foreach r 0 1
-  alterparam range = $r
-  foreach d 1 -1
-    alterparam leak_dir = $d
-    foreach f 0.1 -0.1 1 -1
-      alterparam fraction = $f
-      reset
-      tran 20n 204.5u 0 1u
-      meas tran base find v(out) at=199.9u
-      meas tran low  min v(out) from=200u to=202u
-      meas tran high max v(out) from=200u to=202u
-
-      * peak time taken where OUT first comes within 0.1% of the peak step
-      if $f > 0
-        let peak = low
-        let level = base + 0.999*(low - base)
-        meas tran tpeak when v(out)=$&level fall=1
+* both starts, both ranges, every sign of leakage and charge
+foreach p 1 0
+  alterparam pulsed = $p
+  if $p > 0
+    set start = reset
+  else
+    set start = op
+  end
+  foreach r 0 1
+    alterparam range = $r
+    if $r > 0
+      set range_name = low
+    else
+      set range_name = high
+    end
+    foreach d 1 -1
+      alterparam leak_dir = $d
+      if $d > 0
+        set leak = out
       else
-        let peak = high
-        let level = base + 0.999*(high - base)
-        meas tran tpeak when v(out)=$&level rise=1
+        set leak = in
       end
-      let tlate = tpeak + 2e-6
-      meas tran late find v(out) at=$&tlate
-      let held[index] = 100*(late - base)/(peak - base)
-      let worst = min(worst, held[index])
-      let index = index + 1
+      foreach f 0.1 -0.1 1 -1
+        alterparam fraction = $f
+        reset
+        destroy all
+        if $p > 0
+          tran 20n 264.5u 0 1u
+        else
+          tran 20n 14.5u 0 1u
+        end
+        wrdata hold_{$start}_{$range_name}_{$f}_leak{$leak}.dat v(out)
+      end
     end
   end
 end
-
-let h0 = held[0]
-let h2 = held[2]
-let h8 = held[8]
-let h10 = held[10]
-echo "held_high_small_pos_pct = $&h0"
-echo "held_high_full_pos_pct = $&h2"
-echo "held_low_small_pos_pct = $&h8"
-echo "held_low_full_pos_pct = $&h10"
-echo "held_pct = $&worst"
 .endc
 .end

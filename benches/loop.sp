@@ -10,6 +10,7 @@
 .include ../circuits/sitka_channel.sp
 
 .csparam vdd_level = {vdd}
+.param reset_level = {vdd}
 
 * ------------------------------------------------------------------------------
 * Channel with the CSA loop brought out
@@ -24,7 +25,7 @@ vq     eq 0 0
 
 vlr    lrs   0 0
 rlr    lrs   lowrange 1k
-vrst   rsts  0 0
+vrst   rsts  0 {reset_level}
 rrst   rsts  reset    1k
 vtp    tps   0 0
 rtp    tps   tp       1k
@@ -35,34 +36,20 @@ rvcal  vcals vcal     100
 vi     xchan.fout xchan.csaout dc 0 ac 0
 ii     0 xchan.fout dc 0 ac 0
 
-* ------------------------------------------------------------------------------
-* DC hold of the RESET state
-* ------------------------------------------------------------------------------
-* With RESET low the operating point has no healthy solution, because the
-* element gates leak away at DC through a path far stronger than their
-* pseudo-resistors. A 1 GH inductor stands in for each reset switch at DC only
-* (gate to its reset node rx, IN to the array), so the operating point is the
-* state the channel holds right after RESET falls. At 10 Hz each inductor is
-* above 60 Gohm, against 30 Mohm for the element, so the loop is unchanged.
-* The idle gates of the high range sit at VSS and their rx nodes follow them.
-* The array carries no DC current, so the element sees no leakage offset.
-* The operating point converges this way on the sparse solver only (KLU fails
-* with the same hold), so .option klu is left off.
-
-lgate0 xchan.xcore.xcsa.xu0.gate xchan.xcore.xcsa.xu0.rx 1e9
-lgate1 xchan.xcore.xcsa.xu1.gate xchan.xcore.xcsa.xu1.rx 1e9
-lgate2 xchan.xcore.xcsa.xu2.gate xchan.xcore.xcsa.xu2.rx 1e9
-lgate3 xchan.xcore.xcsa.xu3.gate xchan.xcore.xcsa.xu3.rx 1e9
-lgate4 xchan.xcore.xcsa.xu4.gate xchan.xcore.xcsa.xu4.rx 1e9
-lgate5 xchan.xcore.xcsa.xu5.gate xchan.xcore.xcsa.xu5.rx 1e9
-lgate6 xchan.xcore.xcsa.xu6.gate xchan.xcore.xcsa.xu6.rx 1e9
-lgate7 xchan.xcore.xcsa.xu7.gate xchan.xcore.xcsa.xu7.rx 1e9
-lgate8 xchan.xcore.xcsa.xu8.gate xchan.xcore.xcsa.xu8.rx 1e9
-lgate9 xchan.xcore.xcsa.xu9.gate xchan.xcore.xcsa.xu9.rx 1e9
-larray in xchan.fout 1e9
-
 .control
-save v(out) v(in) v(xchan.fout) i(vi) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.xu0.gate)
+save v(out) v(in) v(vref) v(xchan.fout) i(vi) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.gate0)
+
+* ------------------------------------------------------------------------------
+* Gate hint
+* ------------------------------------------------------------------------------
+
+* The RESET-high point converges from the plain hints. Its VGATE starts the
+* element gates of the RESET-low point near their level at this corner.
+op
+let gate_hint = v(xchan.xcore.vgate) + 0.01
+alterparam gate_guess = $&gate_hint
+alterparam reset_level = 0
+reset
 
 * ------------------------------------------------------------------------------
 * High range
@@ -71,9 +58,10 @@ save v(out) v(in) v(xchan.fout) i(vi) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.xu
 * A failed operating point silently turns into a transient one, so the
 * levels are checked before the margin is trusted.
 op
+set op_high = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.xu0.gate) - v(xchan.xcore.vgate))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.fout) - v(vref)))
 echo "op_out_high_v = $&op_out"
 echo "op_in_high_v = $&op_in"
 echo "op_gate_high_mv = $&op_gate"
@@ -82,6 +70,7 @@ let op_high_ok = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.05 and a
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 10 1g
+set ac_voltage = $curplot
 let vb1 = v(xchan.fout)
 let iv1 = i(vi)
 
@@ -90,9 +79,8 @@ alter ii acmag=1
 ac dec 20 10 1g
 let vb2 = v(xchan.fout)
 let iv2 = i(vi)
-* op writes plot op1, so the voltage-injection run is plot ac1
-let vb1 = ac1.vb1
-let iv1 = ac1.iv1
+let vb1 = {$ac_voltage}.vb1
+let iv1 = {$ac_voltage}.iv1
 
 let loop = -1/(1 - 1/(2*(iv1*vb2 - vb1*iv2) + vb1 + iv2))
 let lmag = db(loop)
@@ -103,7 +91,8 @@ echo "dc_loop_high_db = $&dc_loop_high_db"
 * a failed meas keeps its old value, so both results start impossible
 let unity_hz = -1
 let ph_deg   = -1000
-if op1.op_high_ok and lmag[0] > 0 and abs(lph[0]) < 20
+let high_ok = {$op_high}.op_high_ok
+if high_ok and lmag[0] > 0 and abs(lph[0]) < 20
   meas ac unity_hz when lmag=0 fall=1
 end
 if unity_hz > 0
@@ -123,9 +112,10 @@ echo "pm_high_deg = $&pm_high_deg"
 
 alter vlr dc=$&vdd_level
 op
+set op_low = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.xu0.gate) - v(xchan.xcore.vgate))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.fout) - v(vref)))
 echo "op_out_low_v = $&op_out"
 echo "op_in_low_v = $&op_in"
 echo "op_gate_low_mv = $&op_gate"
@@ -134,6 +124,7 @@ let op_low_ok = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.05 and ab
 alter vi acmag=1
 alter ii acmag=0
 ac dec 20 10 1g
+set ac_voltage = $curplot
 let vb1 = v(xchan.fout)
 let iv1 = i(vi)
 
@@ -142,9 +133,8 @@ alter ii acmag=1
 ac dec 20 10 1g
 let vb2 = v(xchan.fout)
 let iv2 = i(vi)
-* the second op is plot op2, so this voltage-injection run is plot ac3
-let vb1 = ac3.vb1
-let iv1 = ac3.iv1
+let vb1 = {$ac_voltage}.vb1
+let iv1 = {$ac_voltage}.iv1
 
 let loop = -1/(1 - 1/(2*(iv1*vb2 - vb1*iv2) + vb1 + iv2))
 let lmag = db(loop)
@@ -154,7 +144,8 @@ echo "dc_loop_low_db = $&dc_loop_low_db"
 
 let unity_hz = -1
 let ph_deg   = -1000
-if op2.op_low_ok and lmag[0] > 0 and abs(lph[0]) < 20
+let low_ok = {$op_low}.op_low_ok
+if low_ok and lmag[0] > 0 and abs(lph[0]) < 20
   meas ac unity_hz when lmag=0 fall=1
 end
 if unity_hz > 0

@@ -40,3 +40,14 @@
 +        v(xchan.xcore.xbuf.tl)={vdd-0.77}   v(xchan.xcore.xbuf.tn)=0.51
 +        v(xchan.xcore.xbuf.tp)=2.15   v(xchan.xcore.xbuf.zn)=1.35
 +        v(xchan.xcore.xbuf.zp)=1.35
+
+
+* Element gates. Their only DC path is a restorer of tens of pA, so Newton
+* needs a start near the replica level. A deck that starts with RESET low
+* first finds the RESET-high point and sets gate_guess from VGATE there.
+.param gate_guess = 2.52
+.nodeset v(xchan.xcore.xcsa.gate0)={gate_guess} v(xchan.xcore.xcsa.gate1)={gate_guess}
++        v(xchan.xcore.xcsa.gate2)={gate_guess} v(xchan.xcore.xcsa.gate3)={gate_guess}
++        v(xchan.xcore.xcsa.gate4)={gate_guess} v(xchan.xcore.xcsa.gate5)={gate_guess}
++        v(xchan.xcore.xcsa.gate6)={gate_guess} v(xchan.xcore.xcsa.gate7)={gate_guess}
++        v(xchan.xcore.xcsa.gate8)={gate_guess} v(xchan.xcore.xcsa.gate9)={gate_guess}

@@ -13,8 +13,8 @@
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* +100 fC at 10 us, -100 fC at 22 us, each a 100 ns ramp of 20 mV on 5 pF
-vq     eq    0 dc 0 ac 1 pwl(0 0 10u 0 10.1u 20m 22u 20m 22.1u 0)
+* +100 fC at 10 us, -100 fC at 200 us, each a 100 ns ramp of 20 mV on 5 pF
+vq     eq    0 dc 0 ac 1 pwl(0 0 10u 0 10.1u 20m 200u 20m 200.1u 0)
 
 vlr    lrs   0 0
 rlr    lrs   lowrange 1k
@@ -23,26 +23,11 @@ rtp    tps   tp       1k
 vvcal  vcals 0 1.35
 rvcal  vcals vcal     100
 
-* RESET low for the operating point and .noise, pulsed at power-up and
-* between the two charges in the transient
-vrst   rsts  0 dc 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 13u 0 13.01u {vdd} 15u {vdd} 15.01u 0)
+* RESET low for the operating point, .noise and the transient, which starts
+* from that point
+.param reset_level = {vdd}
+vrst   rsts  0 {reset_level}
 rrst   rsts  reset    1k
-
-* ------------------------------------------------------------------------------
-* DC hold of the RESET state
-* ------------------------------------------------------------------------------
-* With RESET low the operating point has no healthy solution, because the
-* element gates leak away at DC through a path far stronger than their
-* pseudo-resistors. A 1 GH inductor stands in for each reset switch at DC only
-* (unit 0's gate to its reset node rx, IN to the array), so the operating point
-* is the state the channel holds right after RESET falls. Inductors are
-* noiseless, and above 60 Tohm at 10 kHz against 30 Mohm for the element.
-* The array carries no DC current, so the element is biased without its
-* leakage offset. In the transient the inductors keep their DC current, so
-* the offset does not build up and the baseline stays flat.
-
-lgate0 xchan.xcore.xcsa.xu0.gate xchan.xcore.xcsa.xu0.rx 1e9
-larray in xchan.csaout 1e9
 
 .control
 
@@ -50,12 +35,21 @@ larray in xchan.csaout 1e9
 * Operating point
 * ------------------------------------------------------------------------------
 
+* The RESET-high point converges from the plain hints. Its VGATE starts the
+* element gates of the RESET-low point near their level at this corner.
+op
+let gate_hint = v(xchan.xcore.vgate) + 0.01
+alterparam gate_guess = $&gate_hint
+alterparam reset_level = 0
+reset
+
 * A failed operating point silently turns into a transient one, so the
 * levels are checked before the noise is written.
 op
+set op_plot = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.xu0.gate) - v(xchan.xcore.vgate))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.csaout) - v(vref)))
 echo "op_out_v = $&op_out"
 echo "op_in_v = $&op_in"
 echo "op_gate_mv = $&op_gate"
@@ -67,7 +61,8 @@ let op_ok = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.05 and abs(op
 
 noise v(out) vq dec 50 10k 1meg
 setplot noise1
-if op1.op_ok
+let noise_ok = {$op_plot}.op_ok
+if noise_ok
   wrdata noise.dat onoise_spectrum
 else
   echo "ERROR: operating point off, noise.dat not written"
@@ -80,7 +75,7 @@ echo "density_10k_nv = $&density_10k_nv"
 * ------------------------------------------------------------------------------
 
 save v(out)
-tran 20n 24u
+tran 20n 202u
 
 * a failed meas keeps its old value, so every result starts impossible
 let base_pos = 1000
@@ -89,12 +84,12 @@ let base_neg = -1000
 let peak_neg = -1000
 meas tran base_pos find v(out) at=9.9u
 meas tran peak_pos min  v(out) from=10u to=11.5u
-meas tran base_neg find v(out) at=21.9u
-meas tran peak_neg max  v(out) from=22u to=23.5u
+meas tran base_neg find v(out) at=199.9u
+meas tran peak_neg max  v(out) from=200u to=201.5u
 
 * drift of the baseline over the microsecond before each charge
 meas tran early_pos find v(out) at=8.9u
-meas tran early_neg find v(out) at=20.9u
+meas tran early_neg find v(out) at=198.9u
 let drift_uv = 1e6*max(abs(base_pos - early_pos), abs(base_neg - early_neg))
 echo "baseline_drift_uv = $&drift_uv"
 

@@ -9,23 +9,27 @@
 
 .option klu
 
+* The kick of RESET's fall and the replica boost's turn-off on IN stops the
+* default step control.
+.option trtol=1
+
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vq     eq       0 0
 
-* controls, RESET high until 3 us
+* controls, RESET for the 60 us of the pin table
 vlr    lowrange 0 0
-vrst   rsts     0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
+vrst   rsts     0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
 
 .control
 save i(vvdd) v(vdd)
-tran 50n 30u 0 0.5u
+tran 50n 80u 0 0.5u
 
 * average over 10 us of idle, well after RESET
-meas tran supply_avg avg i(vvdd) from=20u to=30u
-meas tran supply_v   avg v(vdd)   from=20u to=30u
+meas tran supply_avg avg i(vvdd) from=70u to=80u
+meas tran supply_v   avg v(vdd)   from=70u to=80u
 let supply_ua = -supply_avg*1e6
 let power_mw  = supply_v*(-supply_avg + 10e-6)*1e3
 echo "supply_ua = $&supply_ua"

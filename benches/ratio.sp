@@ -1,7 +1,9 @@
 * sitka-charge ratio bench: high-range over low-range gain
 * ------------------------------------------------------------------------------
-* ratio.sp: range ratio from half-scale charges of both signs
+* ratio.sp: OUT waveforms for half-scale charges of both signs
 * ------------------------------------------------------------------------------
+* Writes ratio_RANGE_SIGN.dat (time, OUT) to the run folder for the post
+* script python3 -m sitka.transient ratio.
 
 .include common.inc
 .include nodeset.inc
@@ -9,55 +11,52 @@
 
 .option klu
 
-.param range     = 0
-.param fraction  = 0.5
+* The kick of RESET's fall and the replica boost's turn-off on IN stops the
+* default step control.
+.option trtol=1
+
+.param range       = 0
+.param fraction    = 0.5
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge ramp at 200 us, once the leakage offset has settled
-vq     eq 0 pwl(0 0 200u 0 200.1u {fraction*full_charge/5p})
+* charge at 260 us, 200 us after RESET falls
+vq     eq 0 pwl(0 0 260u 0 260.1u {fraction*full_charge/5p})
 
-* controls, RESET high until 100 us so the replica charges all ten gates
+* controls, RESET for the 60 us of the pin table
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+vrst   rsts     0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
 
 .control
+set wr_singlescale
+set wr_vecnames = false
 save v(out)
-let swing = vector(2)
-let index = 0
 
 * +-375 fC in the high range, +-3.75 pC in the low range
 foreach r 0 1
   alterparam range = $r
-  let peaks = vector(2)
-  let k = 0
+  if $r > 0
+    set range_name = low
+  else
+    set range_name = high
+  end
   foreach f 0.5 -0.5
     alterparam fraction = $f
-    reset
-    tran 20n 202u 0 1u
-    meas tran low  min v(out) from=200u to=202u
-    meas tran high max v(out) from=200u to=202u
     if $f > 0
-      let peaks[k] = low
+      set sign = pos
     else
-      let peaks[k] = high
+      set sign = neg
     end
-    let k = k + 1
+    reset
+    destroy all
+    tran 20n 262u 0 1u
+    wrdata ratio_{$range_name}_{$sign}.dat v(out)
   end
-  let swing[index] = peaks[1] - peaks[0]
-  let index = index + 1
 end
-
-let gain_high = swing[0]/750e-15*1e-12
-let gain_low  = swing[1]/7.5e-12*1e-12
-let ratio     = gain_high/gain_low
-echo "gain_high = $&gain_high"
-echo "gain_low = $&gain_low"
-echo "ratio = $&ratio"
 .endc
 .end

@@ -2,7 +2,7 @@
 * sitka_bias.sp: bias lines and discharge gate replica
 * ------------------------------------------------------------------------------
 
-.subckt sitka_bias VDD VSS IBIAS VREF RESET PTAIL NSINK NCAS PCAS BN BP VGATE
+.subckt sitka_bias VDD VSS IBIAS VREF RESET PTAIL NSINK NCAS PCAS BN BP VGATE SENSE TRACK VRES
 
 * ------------------------------------------------------------------------------
 * RESET buffer
@@ -19,16 +19,16 @@ xrst_p2  rst    rstb   VDD  VDD  sg13_hv_pmos w=2u    l=0.4u  ng=1   ; twice for
 
 * The input diode is the BN unit itself, so BN is the input gate behind a short link.
 xin      in_d   IBIAS  VSS  VSS  sg13_hv_nmos w=4u    l=2u    ng=1   ; BN unit, 10 uA
-xin_c    IBIAS  NCAS   in_d VSS  sg13_hv_nmos w=10u   l=0.5u  ng=1   ; wide, holds in_d near 0.35 V
+xin_c    IBIAS  NCAS   in_d VSS  sg13_hv_nmos w=200u  l=0.5u  ng=20  ; a twentieth of the CSA cascode density, holds in_d 0.12 V above the folding nodes
 xbn_link IBIAS  BN     VSS       rppd         w=2u    l=2u           ; link to the BN pin
 
 * Current sinks, same density as the input
 xs_pt    spt_d  IBIAS  VSS  VSS  sg13_hv_nmos w=8u    l=2u    ng=2   ; 2 units, 20 uA
-xs_pt_c  ptail_raw NCAS spt_d VSS sg13_hv_nmos w=20u  l=0.5u  ng=2
+xs_pt_c  ptail_raw NCAS spt_d VSS sg13_hv_nmos w=400u l=0.5u  ng=40  ; same density as xin_c
 xs_bp    sbp_d  IBIAS  VSS  VSS  sg13_hv_nmos w=4u    l=2u    ng=1   ; 1 unit, 10 uA
-xs_bp_c  BP     NCAS   sbp_d VSS sg13_hv_nmos w=10u   l=0.5u  ng=1
+xs_bp_c  BP     NCAS   sbp_d VSS sg13_hv_nmos w=200u  l=0.5u  ng=20  ; same density as xin_c
 xs_pc    spc_d  IBIAS  VSS  VSS  sg13_hv_nmos w=10u   l=2u    ng=1   ; 2.5 units, 25 uA
-xs_pc_c  PCAS   NCAS   spc_d VSS sg13_hv_nmos w=25u   l=0.5u  ng=3
+xs_pc_c  PCAS   NCAS   spc_d VSS sg13_hv_nmos w=500u  l=0.5u  ng=50  ; same density as xin_c
 
 * Start-up of the mirror. It conducts only while NCAS sits below IBIAS by a
 * threshold, which never holds once NCAS is generated.
@@ -43,7 +43,7 @@ xd_bp    BP     BP     VDD  VDD  sg13_hv_pmos w=12u   l=2u    ng=1   ; BP unit, 
 
 * PCAS generator. The triode device sets the mirror unit drain near VDD - 0.3 V.
 xd_pc    PCAS   PCAS   pc_s VDD  sg13_hv_pmos w=10u   l=0.5u  ng=1   ; PCAS cascode unit, 25 uA
-xd_pc_t  pc_s   PCAS   VDD  VDD  sg13_hv_pmos w=4.3u  l=1u    ng=1   ; triode, sets 0.3 V
+xd_pc_t  pc_s   PCAS   VDD  VDD  sg13_hv_pmos w=3.3u  l=1u    ng=1   ; triode, sets the mirror drains near VDD - 0.34 V
 
 * ------------------------------------------------------------------------------
 * NMOS line generators
@@ -56,12 +56,12 @@ xs_nc    snc_d  BP     VDD  VDD  sg13_hv_pmos w=30u   l=2u    ng=3   ; 25 uA
 xs_nc_c  NCAS   PCAS   snc_d VDD sg13_hv_pmos w=20u   l=0.5u  ng=2
 
 * NSINK diode with its drain held at the consumer level by an NCAS cascode
-xd_ns    ns_d   nsink_raw VSS VSS sg13_hv_nmos w=10u  l=1u    ng=1   ; NSINK unit, 25 uA
-xd_ns_c  nsink_raw NCAS ns_d VSS sg13_hv_nmos w=5u    l=0.5u  ng=1   ; NCAS unit
+xd_ns    ns_d   nsink_raw VSS VSS sg13_hv_nmos w=40u  l=2u    ng=4   ; four NSINK units, 25 uA
+xd_ns_c  nsink_raw NCAS ns_d VSS sg13_hv_nmos w=25u   l=0.5u  ng=5   ; five NCAS units
 
 * NCAS generator. The triode device sets the sink drain near 0.25 V.
-xd_nc    NCAS   NCAS   nc_s VSS  sg13_hv_nmos w=5u    l=0.5u  ng=1   ; NCAS unit, 25 uA
-xd_nc_t  nc_s   NCAS   VSS  VSS  sg13_hv_nmos w=2.2u  l=1u    ng=1   ; triode, sets 0.25 V
+xd_nc    NCAS   NCAS   nc_s VSS  sg13_hv_nmos w=25u   l=0.5u  ng=5   ; five NCAS units, 25 uA
+xd_nc_t  nc_s   NCAS   VSS  VSS  sg13_hv_nmos w=3.7u  l=1u    ng=1   ; triode, sets the folding nodes near 0.26 V at ss_hot
 
 * ------------------------------------------------------------------------------
 * PTAIL and NSINK filters
@@ -104,5 +104,61 @@ xr_su3   r_u2   BP     r_u3 VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1
 xr_su4   r_u3   BP     VDD  VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1
 xr_ss    r_x    VGATE  VREF VSS  sg13_hv_nmos w=1.2u  l=10u   ng=4   ; twice A, outruns the pull-up
 xr_st    r_pg   r_x    VREF VSS  sg13_hv_nmos w=1u    l=1u    ng=1   ; strong pull-down
+
+* ------------------------------------------------------------------------------
+* Replica boost during RESET
+* ------------------------------------------------------------------------------
+
+* Ten more copies of xr_pa and xr_a at the same current density, so VGATE
+* keeps its level and charges the ten element gates within the RESET width.
+* The boost follows RESET through an RC delay, so it turns off after the CSA
+* has opened the gate ties.
+xbd_r    rst    rdl    VSS       rhigh        w=0.5u  l=50u   b=9   ; 1.5 Mohm
+xbd_c    rdl    VSS    cap_cmim  w=36u l=36u                        ; 2 pF, 3 us with the resistor
+xbd_n1   rdb    rdl    VSS  VSS  sg13_hv_nmos w=0.5u  l=2u    ng=1  ; long, little crowbar current on the slow ramp
+xbd_p1   rdb    rdl    VDD  VDD  sg13_hv_pmos w=1u    l=2u    ng=1
+xbd_n2   rds    rdb    VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1  ; minimum logic, sharpens the edge
+xbd_p2   rds    rdb    VDD  VDD  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xbd_n3   boostb rds    VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1
+xbd_p3   boostb rds    VDD  VDD  sg13_hv_pmos w=2u    l=0.4u  ng=1
+xbd_n4   boost  boostb VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1
+xbd_p4   boost  boostb VDD  VDD  sg13_hv_pmos w=2u    l=0.4u  ng=1
+
+xbp_a    VGATE  bpg    VDD  VDD  sg13_hv_pmos w=100u  l=10u   ng=10  ; ten xr_pa
+xbp_on   bpg    boostb r_pg VDD  sg13_hv_pmos w=1u    l=0.4u  ng=1   ; gate switches, so no node floats
+xbp_off  bpg    boost  VDD  VDD  sg13_hv_pmos w=1u    l=0.4u  ng=1
+xbn_a    VGATE  bng    VREF VSS  sg13_hv_nmos w=6u    l=10u   ng=20  ; ten xr_a
+xbn_on   bng    boostb VGATE VDD sg13_hv_pmos w=1u    l=0.4u  ng=1   ; p, VGATE is beyond an hv n at 3.0 V
+xbn_off  bng    boostb VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* ------------------------------------------------------------------------------
+* Gate restorer target and bias
+* ------------------------------------------------------------------------------
+
+* TRACK is VGATE plus half the excursion of the unit side node SENSE. z0 and
+* z1 are copies of the replica diode at ten times its current, with sources
+* at VREF and SENSE, so z1 - z0 follows SENSE with the body-effect slope of
+* about 1.2. The divider takes 0.42 of it.
+xt_p0    z0     r_pg   VDD  VDD  sg13_hv_pmos w=100u  l=10u   ng=10  ; ten xr_pa
+xt_n0    z0     z0     VREF VSS  sg13_hv_nmos w=6u    l=10u   ng=20  ; ten xr_a
+xt_p1    z1     r_pg   VDD  VDD  sg13_hv_pmos w=100u  l=10u   ng=10
+xt_n1    z1     z1     SENSE VSS sg13_hv_nmos w=6u    l=10u   ng=20
+xt_rt    z1     TRACK  VSS       rhigh        w=0.5u  l=98u   b=1   ; 0.58 Mohm
+xt_rb    TRACK  z0     VSS       rhigh        w=0.5u  l=70u   b=1   ; 0.42 Mohm
+
+* VRES sits one restorer-sized diode drop below TRACK, so every restorer
+* carries about the diode's current when saturated. The capacitors move it
+* with half of SENSE. When SENSE rises faster than TRACK can follow (TRACK
+* runs into VDD at 3.0 V), the diode turns off and VRES floats up with the
+* gates, so the restorers stay current limited, while the 17 pA sink lets it
+* down only at about 15 mV per ms.
+xr_d     VRES   VRES   TRACK VDD sg13_hv_pmos w=0.3u  l=10u   ng=1   ; copy of xrr
+xr_k     VRES   vidle  VSS  VSS  sg13_hv_nmos w=0.3u  l=10u   ng=1   ; about 17 pA
+xr_cu    SENSE  VRES   cap_cmim  w=18.1u l=18.1u                    ; 0.5 pF, half of SENSE
+xr_cl    VRES   VREF   cap_cmim  w=18.1u l=18.1u
+
+* vidle biases the VRES sink.
+xi_p     vidle  r_pg   VDD  VDD  sg13_hv_pmos w=1u    l=10u   ng=1   ; a tenth of xr_pa, about 17 nA
+xi_n     vidle  vidle  VSS  VSS  sg13_hv_nmos w=30u   l=1u    ng=3   ; 1000 times the W/L of xr_k, about 17 pA there
 
 .ends sitka_bias

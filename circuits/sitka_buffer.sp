@@ -9,7 +9,8 @@
 * ------------------------------------------------------------------------------
 
 * cascode gates
-xmpcb  pc   pc   VDD  VDD  sg13_hv_pmos w=2u   l=2u   ng=1   $ 10 uA at a small W/L leaves the top sources 0.45 V below VDD
+xmpcb  pc   pc   pcs  VDD  sg13_hv_pmos w=10u  l=0.5u ng=1   $ 10 uA at the density of xmpc1, so fpl follows pcs
+xmpct  pcs  pc   VDD  VDD  sg13_hv_pmos w=2.2u l=1u   ng=1   $ triode, holds the top sources 0.35 to 0.37 V below VDD at every corner
 xmnpc  pc   BN   VSS  VSS  sg13_hv_nmos w=4u   l=2u   ng=1   $ one BN unit, 10 uA
 xmncb  nc   nc   VSS  VSS  sg13_hv_nmos w=1u   l=2u   ng=1   $ 10 uA at a small W/L leaves the bottom mirror 0.4 V above VSS
 xmpnc  nc   BP   VDD  VDD  sg13_hv_pmos w=12u  l=2u   ng=1   $ one BP unit, 10 uA
@@ -43,8 +44,8 @@ xmp2   fnr  INP  tp   tp   sg13_hv_pmos w=40u  l=1u   ng=4   $ matches xmp1
 * top sources and cascodes
 xmps1  fpl  BP   VDD  VDD  sg13_hv_pmos w=72u  l=2u   ng=6   $ six BP units, 60 uA leaves 40 uA per branch
 xmps2  fpr  BP   VDD  VDD  sg13_hv_pmos w=72u  l=2u   ng=6   $ matches xmps1
-xmpc1  tl   pc   fpl  VDD  sg13_hv_pmos w=20u  l=0.5u ng=2   $ short channel keeps the folding pole high
-xmpc2  gp   pc   fpr  VDD  sg13_hv_pmos w=20u  l=0.5u ng=2   $ matches xmpc1
+xmpc1  tl   pc   fpl  VDD  sg13_hv_pmos w=60u  l=0.5u ng=6   $ short for the folding pole, wide for 60 uA within 0.62 V of VDD at ff_hot
+xmpc2  gp   pc   fpr  VDD  sg13_hv_pmos w=60u  l=0.5u ng=6   $ matches xmpc1
 
 * bottom mirror and cascodes
 xmnm1  fnl  nl   VSS  VSS  sg13_hv_nmos w=20u  l=1u   ng=2   $ 40 to 80 uA over the common-mode range at 0.4 V drain

@@ -38,35 +38,40 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * ------------------------------------------------------------------------------
 * The MIM top plate faces IN. The MIM is trimmed below 1 pF so that the unit,
 * with its element's gate coupling and the switch parasitics, is 1.00 pF.
-* The gate follows (1 + eta)/2 = 0.6 of the side node's swing, which cancels
-* the even-order body-effect term of the element. The element's own channel
-* capacitance, half to each end, is part of the divider. The pseudo-resistor
-* is a back-to-back pair of PMOS in the VDD well, so the bootstrapped gate can
-* rise about 0.25 V above VDD without forward-biasing a junction by more.
-* Every unit has its own gate node and switches, so the units match and no
-* gate net is shared by more than one element.
+* The gate follows about half of the side node's swing through the divider.
+* Its DC level comes from a restorer that carries at most a few tens of pA
+* towards TRACK, a level that follows the same half of the side node, so the
+* restorer passes almost no current during an event and cannot undo the
+* bootstrap. Its gate VRES follows the side node too, so it stays current
+* limited when the gate rises above what TRACK can reach at 3.0 V.
+* An idle unit's gate is held at VSS. Every unit has its own gate node and
+* switches, so the units match. Unit 0 ties OFF to VSS.
 
-.subckt sitka_csa_unit IN SIDE VREF VGATE RSTB OFF VDD VSS
+.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB OFF VDD VSS
 xcf    IN   SIDE cap_cmim w=25.1u l=25.1u                   $ 0.95 pF MIM, 50 fF left for parasitics
 xel    IN   SIDE gate VSS sitka_csa_element
 
 * bootstrap divider
 xc1    SIDE gate cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
 xc2    gate VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
-xpr1   mid  mid  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ off pair, tera-ohm, weaker than the switch leakage at DC
-xpr2   mid  mid  gate  VDD sg13_hv_pmos w=0.5u l=2u ng=1
 
-* gate switches
+* restorer
+xrr    gate VRES TRACK VDD sg13_hv_pmos w=0.3u l=10u ng=1   $ subthreshold, a copy of the VRES diode
+
+* gate switches to the replica level
 xsr1   gate RSTB rx    VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ p alone, gate levels near 2.6 V are beyond an hv n
-xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1   $ long, so nine idle units leave VGATE unloaded in RESET
-xoff   gate OFF  VSS   VSS sg13_hv_nmos w=1u l=0.45u ng=1   $ idle element held off
+xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ long, so nine idle units leave VGATE unloaded in RESET
+xrx    rx   OFF  VSS   VSS sg13_hv_nmos w=0.3u l=2u ng=1    $ holds rx of an idle unit, so no node floats
+
+* idle element held off, the restorer's tens of pA go to VSS
+xoff   gate OFF  VSS   VSS sg13_hv_nmos w=1u l=2u ng=1      $ long, leaks well under 1 pA when open
 .ends sitka_csa_unit
 
 * ------------------------------------------------------------------------------
 * CSA
 * ------------------------------------------------------------------------------
 
-.subckt sitka_csa VDD VSS IN AOUT FOUT VREF LOWRANGE RESET PTAIL NSINK NCAS PCAS VGATE
+.subckt sitka_csa VDD VSS IN AOUT FOUT VREF LOWRANGE RESET PTAIL NSINK NCAS PCAS VGATE TRACK VRES
 
 * logic buffers
 xrn1   rstb  RESET    VSS VSS sg13_hv_nmos w=1u   l=0.45u ng=1
@@ -85,13 +90,13 @@ xmt    tail  PTAIL VDD  VDD  sg13_hv_pmos w=150u  l=2u   ng=15   $ 300 uA, long 
 xm1    fold1 IN    tail tail sg13_hv_pmos w=1500u l=0.5u ng=150  $ 1.6 pF Cgs, a third of 9 pF lies near the thermal optimum
 xm2    fold2 VREF  tail tail sg13_hv_pmos w=1500u l=0.5u ng=150  $ matched to xm1
 
-* folding sinks, 10 NSINK units each
-xmn1   fold1 NSINK VSS  VSS  sg13_hv_nmos w=100u  l=1u   ng=10   $ 250 uA, 0.2 V saturation voltage for the output low swing
-xmn2   fold2 NSINK VSS  VSS  sg13_hv_nmos w=100u  l=1u   ng=10
+* folding sinks, 40 NSINK units each
+xmn1   fold1 NSINK VSS  VSS  sg13_hv_nmos w=400u  l=2u   ng=40   $ 250 uA, 800 um2 for flicker, W/L 200 for a 0.20 V saturation voltage at ss_hot
+xmn2   fold2 NSINK VSS  VSS  sg13_hv_nmos w=400u  l=2u   ng=40   $ matches xmn1
 
-* NMOS cascodes, 4 NCAS units each
-xmc1   AOUT  NCAS  fold1 VSS sg13_hv_nmos w=20u   l=0.5u ng=4    $ 100 uA, 0.19 V saturation voltage
-xmc2   mirror NCAS fold2 VSS sg13_hv_nmos w=20u   l=0.5u ng=4
+* NMOS cascodes, 20 NCAS units each
+xmc1   AOUT  NCAS  fold1 VSS sg13_hv_nmos w=100u  l=0.5u ng=20   $ 100 uA, wide for a 0.16 V saturation voltage at the output low end
+xmc2   mirror NCAS fold2 VSS sg13_hv_nmos w=100u  l=0.5u ng=20   $ matches xmc1
 
 * wide-swing PMOS cascode mirror, diode side on fold2
 xmp1   top1  mirror VDD  VDD sg13_hv_pmos w=40u   l=1u   ng=4    $ 4 mirror units, 100 uA
@@ -103,31 +108,23 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
 * feedback array, unit 0 always in the loop
-xu0    IN FOUT VREF VGATE rstb VSS VDD VSS sitka_csa_unit
-xu1    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu2    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu3    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu4    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu5    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu6    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu7    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu8    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
-xu9    IN side VREF VGATE rstb lrb VDD VSS sitka_csa_unit
+xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb VSS VDD VSS sitka_csa_unit
+xu1    IN side gate1 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu2    IN side gate2 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu3    IN side gate3 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu4    IN side gate4 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu5    IN side gate5 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu6    IN side gate6 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu7    IN side gate7 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu8    IN side gate8 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu9    IN side gate9 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz
 xslp   side  lrb  FOUT VDD sg13_hv_pmos w=40u l=0.4u  ng=4
-xshn   side  lrb  IN   VSS sg13_hv_nmos w=2u  l=0.45u ng=1   $ high range, small because its off capacitance adds to the low-range unit
+xshn   side  lrb  IN   VSS sg13_hv_nmos w=10u l=0.45u ng=2   $ high range, low resistance so its noise across the idle legs stays small
 
 * reset switches
 xsrn   IN    rst  FOUT VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ array short, IN sits at VREF so n alone passes
-
-* wire load estimates
-cwin   IN    VSS 300f
-cwf1   fold1 VSS 50f
-cwf2   fold2 VSS 50f
-cwx    side  VSS 100f
-cwout  AOUT  VSS 100f
-cwfb   FOUT  VSS 50f
 
 .ends sitka_csa

@@ -30,18 +30,18 @@ CHARGE_TOLERANCE  = 0.005
 # ------------------------------------------------------------------------------
 
 
-def read_peaks(path, full_scale_charge):
-    table = read_table(path, columns=2)
-    charge, step = table[:, 0], table[:, 1]
-
+def check_points(source, charge, full_scale_charge):
     for fraction in NOMINAL_FRACTIONS:
         if not np.any(np.abs(charge / full_scale_charge - fraction) <= CHARGE_TOLERANCE):
             raise InputError(
-                f"{path}: no point at {fraction:+.0%} of full-scale charge "
+                f"{source}: no point at {fraction:+.0%} of full-scale charge "
                 f"({fraction * full_scale_charge:.4g} C), {len(charge)} points read"
             )
 
-    return charge, step
+
+def read_peaks(path):
+    table = read_table(path, columns=2)
+    return table[:, 0], table[:, 1]
 
 
 # ------------------------------------------------------------------------------
@@ -63,12 +63,17 @@ def inl_percent(charge, step, slope, intercept):
 
 
 def measure_range(path, name):
-    charge, step = read_peaks(path, FULL_SCALE_CHARGE_C[name])
+    charge, step = read_peaks(path)
+    return measure_points(path, charge, step, name)
+
+
+def measure_points(source, charge, step, name):
+    check_points(source, charge, FULL_SCALE_CHARGE_C[name])
     slope, intercept = fit_line(charge, step)
 
     # A rising step means the deck referred the output the wrong way round.
     if slope >= 0:
-        raise InputError(f"{path}: step rises with charge, but the channel is inverting")
+        raise InputError(f"{source}: step rises with charge, but the channel is inverting")
 
     return {
         f"inl_{name}_pct": inl_percent(charge, step, slope, intercept),
