@@ -60,7 +60,7 @@ let op_ok = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.05 and abs(op
 * ------------------------------------------------------------------------------
 
 noise v(out) vq dec 50 10k 1meg
-setplot noise1
+setplot previous
 let noise_ok = {$op_plot}.op_ok
 if noise_ok
   wrdata noise.dat onoise_spectrum

@@ -134,3 +134,93 @@ RESET and unit leakage runs at tt, ff_hot and ss_cold).
        RESET pulse and run for under 0.7 ms. The loop and noise benches
        hold the RESET state at DC with 1 GH inductors across the reset
        switches, which are open circuits in the band.
+
+2 Review of the first cut
+=========================
+
+The first cut was reviewed with its measured cases (R1 to R15) and the plan's revisions were reviewed again (R16 to R19). The table gives each case, the change made and the row or record that covers it. Figures are from the schematic or the extracted CSA as stated in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - No DC path for the element gates with RESET low; loop and noise benches held the RESET state with 1 GH inductors.
+     - Restorer of tens of pA from TRACK to every gate, unit 0's always-on off switch removed; the inductors are gone, and the RESET-low op starts its gates from the corner's VGATE.
+     - Rows gate_error_op, pm_high, pm_low, enc_high; failures section 10. Plain op convergence at every corner is still pending.
+   * - R2
+     - 8 mV of gate offset moves tau by 4 %; events of one sign drag a fixed-target restorer.
+     - The restorer aims at TRACK, which follows half of FOUT, so events and leakage offsets leave the gate alone.
+     - Row gate_error_op; the event-rate run is pending (event_rate).
+   * - R3
+     - The replica charged ten gates too slowly for a short RESET.
+     - Ten copies of the replica diode and its source switched in by a delayed RESET.
+     - Rows range_change, function, hold and recovery with 60 us of RESET; startup pending.
+   * - R4
+     - Benches held RESET longer than the pin table asked.
+     - Every transient bench uses 60 us of RESET after its start and after each range change.
+     - Benches gain, ratio, inl, hold, recovery, function, range.
+   * - R5
+     - Small-signal tau spreads 1.65 times over the corners.
+     - No change to the replica reference yet.
+     - Rows tau_high and tau_low (pending).
+   * - R6
+     - The element's gate-channel capacitance costs about 1 % of hold.
+     - Not changed.
+     - Row hold.
+   * - R7
+     - Folding sinks dominated the noise.
+     - Sinks 400u/2u (ng 40) with the NSINK diode scaled.
+     - Row enc_high; doc/noise_table.rst.
+   * - R8
+     - Idle gates clamped to VSS load IN with the upper legs.
+     - xshn widened. Floating idle gates were built and withdrawn, failures section 11.
+     - Row enc_high; pending idle_gate_float.
+   * - R9
+     - Drawing adds capacitance at IN.
+     - Metal 2 to 4 kept out from under the MIM plates; IN, side and FOUT guarded.
+     - signoff/csa.toml; every row of signoff/sitka.toml runs on the extracted CSA.
+   * - R10
+     - Cascode and sink out of saturation at VREF - 0.87 V at 3.0 V.
+     - 100u cascodes, W/L 200 sinks, retuned NCAS and PCAS, wide-swing buffer cascode bias.
+     - Rows headroom_low and headroom_high.
+   * - R11
+     - Gain not centred for extraction.
+     - Not trimmed; the extracted tt gain is 1.013 mV/fC.
+     - Row gain_high in both configurations.
+   * - R12
+     - Function bench expected the bare MIM ratio.
+     - It expects 0.5 pF x dV x the nominal gain.
+     - Row function.
+   * - R13
+     - Measurement arithmetic and worst-case picks in .control code.
+     - sitka.pulse and sitka.transient read the waveforms the decks write.
+     - tests/test_pulse.py, tests/test_transient.py.
+   * - R14
+     - Crossings not run.
+     - Not run yet.
+     - Pending (crossings).
+   * - R15
+     - README figures named no run; buffer_loop loaded bias lines with ideal capacitors.
+     - buffer_loop runs inside the whole channel; the README names the run of its table.
+     - Row pm_buffer.
+   * - R16
+     - A restorer aimed at VGATE fights the bootstrap.
+     - Target VGATE + 0.5 (FOUT - VREF) from one shared circuit in sitka_bias.
+     - Row gate_error_op.
+   * - R17
+     - Idle gates floating from the replica level dump charge into IN.
+     - Idle gates are held at VSS in the high range, in and after RESET.
+     - Row range_change.
+   * - R18
+     - Power-up RESET ends before the replica settles.
+     - Replica boost and 60 us of RESET.
+     - Row gate_error_reset; startup pending.
+   * - R19
+     - The boost turning off with the ties adds injection.
+     - The boost turns off about 3 us after RESET through a delayed edge, after the CSA opens the ties.
+     - Row gate_error_reset.

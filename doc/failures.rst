@@ -152,3 +152,69 @@ row range_change hold a full-scale charge after a change in each direction
 to the recovery limit. The benches that run the low range hold RESET for
 100 µs at their start for the same reason, and the recovery bench, whose
 residual is the most sensitive to the gate level, holds it for 300 µs.
+
+10 RESET-low operating point does not converge at every corner
+==============================================================
+
+Each element gate now has a DC path: a subthreshold PMOS restorer of a few
+tens of pA from TRACK, a level that the bias cell makes as VGATE plus half of
+the FOUT excursion (copies of the replica diode from VREF and from FOUT and
+an rppd-free rhigh divider). With RESET low, ngspice's plain ``op`` still
+failed at three to four of the five corners and fell back to its transient
+operating point, which ends far from DC (OUT near 2.3 V, IN near 0.6 V). A DC
+sweep of RESET from VDD to 0 reached the healthy point at tt (gate within
+0.5 mV of its target, OUT 31 mV above VREF), so the point exists and Newton
+only needs a start near it. Tried, in scratch decks at the five corners:
+a tighter and a looser abstol, ``itl1=1000`` with more gmin steps, node hints
+on the element's inner nodes, a strong restorer (VRES forced low) and an op
+after a converged RESET-high op. None converged at every corner.
+
+Status: the benches now take the corner's VGATE from a RESET-high ``op``
+and start the element gates of the RESET-low ``op`` from it (``gate_guess``
+in ``benches/nodeset.inc``). With that, and with the idle gates held at VSS
+(section 11), the loop bench found the RESET-low point at tt on the
+extracted CSA and met both phase margins without any inductor. The other
+corners are judged by the sign-off run, and rows that miss stay on
+``signoff/pending``.
+
+11 Idle gates floating through gigaohms left the high range without a DC point
+==============================================================================
+
+Holding the nine idle gates of the high range through a weak diode (or a
+17 pA sink) so that their upper bootstrap legs float, as planned against the
+noise gain, left 18 weakly defined nodes (the idle gates and their switch
+nodes). The high-range operating point then failed even with the old DC
+holds in the loop bench. The idle gates are held hard at VSS again (xoff,
+1 µm by 2 µm), and a small NMOS (xrx) holds each idle unit's switch node, so
+no node of the array floats. The noise bench gives 567 e at tt on the
+schematic this way, against 503 e with floating idle gates.
+
+Status: open as ``idle_gate_float``.
+
+12 Replica boost edge stops the time step
+=========================================
+
+The RESET-only replica boost first turned off from a slow RC ramp into one
+inverter, and several transients stopped with a time step too small about
+2 µs after RESET fell. The ramp now drives a long-channel inverter and two
+more stages, and the boost copies are switched at their gates, so no node
+floats when the boost is off. The transient benches also keep
+``.option trtol=1``.
+
+13 Unit nets had no name in the extracted netlist
+=================================================
+
+Units 1 to 9 are interchangeable, so LVS matched them only as a set and
+their gate nets came out with generated names. The benches' gate hints then
+stopped ngspice with a ``.nodeset`` syntax error on the extracted CSA. The
+gate is now a port of each unit (nets gate0 to gate9 at the CSA level), and
+the layout labels each gate net with that name, so the hints reach the same
+nets on the schematic and on the extracted layout.
+
+14 Rails beside IN and FOUT in the drawn array
+==============================================
+
+The first extraction showed 44 fF between IN and FOUT and later 49 fF
+between side and FOUT, from rails running side by side 0.6 µm apart. It
+lowered the high-range gain at tt to 0.97 mV/fC. IN, side and FOUT now have
+guard tracks, and IN to FOUT is 4 fF.

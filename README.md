@@ -25,8 +25,8 @@ TP, VCAL --> sitka_inject (0.5 pF cap_cmim and switches)
 
 | Cell | File | Contents |
 |---|---|---|
-| sitka_bias | circuits/sitka_bias.sp | IBIAS mirror with cascodes, filtered CSA bias lines with RESET bypass, constant-conductance replica of the discharge element referenced to rppd |
-| sitka_csa | circuits/sitka_csa.sp | PMOS-input folded cascode, ten feedback units each with a MIM, a bootstrapped NMOS discharge element and its own gate switches, range and reset switches with their drivers |
+| sitka_bias | circuits/sitka_bias.sp | IBIAS mirror with cascodes, filtered CSA bias lines with RESET bypass, constant-conductance replica of the discharge element referenced to rppd with a RESET boost, gate target TRACK and restorer bias VRES |
+| sitka_csa | circuits/sitka_csa.sp, layout/sitka_csa.py | PMOS-input folded cascode, ten feedback units each with a MIM, a bootstrapped NMOS discharge element, its gate restorer and switches, range and reset switches with their drivers. Drawn and extracted |
 | sitka_inject | circuits/sitka_inject.sp | 0.5 pF cap_cmim calibration plate, CMOS switches to VREF and VCAL, TP driver |
 | sitka_buffer | circuits/sitka_buffer.sp | Unity-gain two-stage buffer, complementary input pairs, class-AB output, Miller compensation |
 | sitka_channel | circuits/sitka_channel.sp | Top level. `sitka_core` brings the two amplifier loops out to pins for the loop benches |
@@ -48,20 +48,20 @@ The pins of `sitka_channel` are listed below.
 | VDD, VSS | supply | 3.0 to 3.6 V, 0 V | Only supply. VSS is the substrate |
 | IN | analog in | VREF | Electrode. Draws the electrode leakage only |
 | OUT | analog out | VREF ± 0.75 V | Buffered output into the sample-and-hold |
-| VREF | analog in | 1.35 V | Baseline, from a source of at most 100 Ω. The replica draws 0.3 to 0.5 µA from it |
+| VREF | analog in | 1.35 V | Baseline, from a source of at most 100 Ω. The channel draws about 2 µA from it |
 | IBIAS | analog in | about 0.9 V | 10 µA sunk into the pin |
 | LOWRANGE | static logic | 0 or VDD | 0 selects 1 pF (1.0 mV/fC), VDD selects 10 pF (0.1 mV/fC) |
-| RESET | logic | 0 or VDD | High shorts the feedback array, sets the element gates to the replica level and bypasses the bias filters |
+| RESET | logic | 0 or VDD | High shorts the feedback array, sets the element gates to the replica level (idle gates to VSS), boosts the replica and bypasses the bias filters. At least 60 µs |
 | TP | logic | 0 or VDD | Rising edge steps the calibration plate from VREF to VCAL |
 | VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) |
 
-RESET must be asserted until at least 20 µs after the supply is up, after an
-overload, and for at least 100 µs after every change of LOWRANGE. A range
-change leaves the nine switched gates off, or at their old level, until RESET
-sets them again, so without it the low range discharges 10 pF through one
-element. The replica needs the 100 µs to charge the nine gates that a change
-to the low range connects to VGATE. From the power-up state it needs up to
-300 µs at ss_hot in the low range, which the startup row does not meet yet.
+RESET must be asserted for at least 60 µs after the supply is up, after an
+overload, and after every change of LOWRANGE. During RESET the replica runs
+at eleven times its current, so it sets all ten element gates within that
+width, and in the high range the nine idle gates are held at VSS. After
+RESET each gate is held by a restorer of a few tens of pA towards TRACK,
+which the bias cell makes as VGATE plus half of the FOUT excursion. The
+channel draws about 2 µA from VREF (the replica and the tracking copies).
 
 ## 3 Results
 
@@ -104,9 +104,14 @@ Rows not met, and parts not built yet, are listed with their reasons in
 
 ## 4 Building and checking
 
-`make` runs every bench of the channel at the typical corner and prints its
-figures. `make check` runs what CI runs: the Python tests, then the whole
-sign-off at every corner, with the mismatch samples and the planted faults.
+`make` runs every bench of the channel at the typical corner, goes on past a
+bench that misses its row, and lists those that missed at its end. `make
+layout` draws the CSA core into build/gds/sitka_csa.gds. `make check` runs
+what CI runs: the Python tests, then both sign-off configurations side by
+side, `signoff/sitka.toml` (every row of the channel on the extracted CSA,
+with the mismatch samples and the planted faults) and `signoff/csa.toml`
+(DRC, LVS and the gain row of the drawn CSA, and the layout fault). `make
+noise-table` writes doc/noise_table.rst.
 
 ```
 make
@@ -114,12 +119,12 @@ make check
 ```
 
 `bash .ci/run` installs the Python packages (numpy, scipy, pytest) and runs
-`make check` in a fresh clone.
+`make check` in a fresh clone, then prints its wall time.
 
 ## 5 Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command
+Python 3 with numpy, scipy and pytest, KLayout with the kit's PCells, and `signoff`, the sign-off command
 installed on the build machine. `signoff run` simulates every bench at every
 corner and holds each figure to the locked limits in
 `signoff/sitka.limits.toml`. Only a last line of `SIGNOFF PASS` is signed
@@ -132,4 +137,6 @@ the pending list.
 |---|---|
 | doc/design_review.rst | Review findings with their failing cases, fixes and covering runs |
 | doc/failures.rst | Design failures met during the work, with cause and fix |
+| doc/noise_table.rst | Integrated noise by device group, generated by `make noise-table` |
+| doc/sitka_csa_layout.png | Drawn CSA core, made by `make layout-plot` |
 | signoff/pending | Open rows and parts not yet built |
