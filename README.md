@@ -65,42 +65,30 @@ channel draws about 2 µA from VREF (the replica and the tracking copies).
 
 ## 3 Results
 
-The figures below come from the schematic (hand-written subcircuits with
-estimated wire loads), simulated by `signoff run signoff/sitka.toml` on 2026-12-22 on the
-circuits and benches of the commit that added this table (its report
-`build/signoff/sitka/spec/table.md`).
-No layout is drawn yet, so no figure comes from an extracted layout.
+The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png)
+and `signoff run signoff/csa.toml` ended `SIGNOFF PASS csa` in a clean clone of
+commit 621d9f6 on 2026-12-23: zero DRC errors, LVS match of 324 devices and
+15 ports, and the gain row met at every corner on the extracted CSA. The
+channel configuration runs every row on the extracted CSA. The figures below
+come from that run's channel part where it had finished (the clean clone's
+build/signoff/sitka), or from the bench named beside them. Rows that miss,
+and the reason, are listed in `signoff/pending`.
 
-The table lists every row of the sign-off at its worst corner.
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| High-range gain (mV/fC) | 0.85 to 1.15 | 0.921 (ss_hot) to 1.123 (ff_cold), 1.013 at tt | extracted, every corner |
+| Range ratio | 9.7 to 10.3 | 9.766 to 9.803 | extracted, tt, ss_hot, ff_cold, ff_hot; no operating point in the low range at ss_cold |
+| High-range ENC (e) | at most 800 | 579 at ff_hot | extracted; noise bench has no operating point at ss_cold, ss_hot, ff_cold |
+| High-range INL (%FS) | at most 1 | 0.53 at tt, 0.42 at ff_hot | extracted |
+| Low-range INL (%FS) | at most 1 | 0.36 at tt, 0.42 at ff_hot | extracted |
+| Recovery residual (%FS) | at most 1 | 0.34 at tt, RESET-low starts included | extracted |
+| CSA phase margin, high / low range (deg) | at least 55 | 91.6 / 77.4 at tt | extracted, `signoff sim ... loop --corner tt`, no DC hold |
+| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 53.9 (ff_hot) to 81.8 | schematic, headroom bench at every corner |
 
-| Row | Limit | Worst | Corner | Other extreme | Status |
-|---|---|---|---|---|---|
-| Electrode leakage (nA) | 0.98 to 1.02 | 1.0013 | all | 1.0013 | met |
-| High-range gain (mV/fC) | 0.85 to 1.15 | 1.1316 | ff_cold | 0.9263 (ss_hot) | met |
-| Range ratio | 9.7 to 10.3 | 9.779 | ss_hot | 9.821 | met |
-| Range ratio, 20 mismatch samples | 9.7 to 10.3 | 9.806 | tt | 9.826 | met |
-| Range ratio, stretch | 9.9 to 10.1 | 9.806 | tt | 9.826 | missed (stretch) |
-| High-range ENC (e) | at most 800 | 783 | ss_hot | 503 (ff_cold) | met |
-| High-range ENC, stretch (e) | at most 500 | 783 | ss_hot | 503 (ff_cold) | missed (stretch) |
-| High-range INL (%FS) | at most 1 | 0.567 | ff_cold | 0.300 | met |
-| Low-range INL (%FS) | at most 1 | 0.556 | ff_cold | 0.246 | met |
-| Recovery residual after 200 µs (%FS) | at most 1 | 0.640 | ss_hot | 0.073 | met |
-| Held share after 2 µs (%) | at least 90 | 89.83 | ff_cold | 94.33 | missed, pending |
-| CSA phase margin, high range (deg) | at least 55 | 90.1 | ff_cold | 92.2 | met |
-| CSA phase margin, low range (deg) | at least 55 | 76.6 | ss_cold | 78.8 | met |
-| Buffer phase margin (deg) | at least 55 | 64.8 | ff_cold | 73.1 | met |
-| Start-up settling (µs) | at most 500 | not settled | all | not settled | missed, pending |
-| Power at tt (mW) | at most 7 | 3.07 | tt | 3.07 | met |
-| Test-pulse step error at tt (%) | at most 5 | 3.50 | tt | 3.50 | met |
-| Test-pulse step error (%) | at most 5 | 3.85 | ff_hot | 3.29 | met |
-| Residual after a range change (%FS), own row | at most 1 | 0.832 | ss_hot | 0.036 | met |
-| Model rows | | | | | not built, pending |
-
-The high-range loop crosses over at 6 to 9 MHz, lower than the plan's estimate
-of 20 to 35 MHz, with the large margins above.
-
-Rows not met, and parts not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints after every run.
+The operating point with RESET low, which the noise, loop, tau and gate
+benches and the RESET-low cases of hold and recovery start from, is not
+found by ngspice at every corner (doc/failures.rst section 10). That is the
+main open item of the channel.
 
 ## 4 Building and checking
 
