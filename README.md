@@ -82,6 +82,9 @@ and the reason, are listed in `signoff/pending`.
 | High-range INL (%FS) | at most 1 | 0.53 at tt, 0.42 at ff_hot | extracted |
 | Low-range INL (%FS) | at most 1 | 0.36 at tt, 0.42 at ff_hot | extracted |
 | Recovery residual (%FS) | at most 1 | 0.34 at tt, RESET-low starts included | extracted |
+| Held share after 2 µs (%) | at least 90 | 92.04 at tt, RESET-low starts included | extracted |
+| Buffer phase margin (deg) | at least 55 | 65.1 (ff_hot) to 72.5 | extracted channel |
+| Power at tt (mW) | at most 7 | 3.07 | extracted channel |
 | CSA phase margin, high / low range (deg) | at least 55 | 91.6 / 77.4 at tt | extracted, `signoff sim ... loop --corner tt`, no DC hold |
 | Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 53.9 (ff_hot) to 81.8 | schematic, headroom bench at every corner |
 
