@@ -41,6 +41,20 @@ def read_text(path):
     return text
 
 
+def parse_row(path, number, line, columns):
+    fields = line.split()
+    if len(fields) != columns:
+        raise InputError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise InputError(f"{path}:{number}: not a number in {line!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise InputError(f"{path}:{number}: non-finite value in {line!r}")
+    return values
+
+
 def read_table(path, columns):
     rows = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
@@ -48,18 +62,7 @@ def read_table(path, columns):
         if not line or line.startswith("#"):
             continue
 
-        fields = line.split()
-        if len(fields) != columns:
-            raise InputError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
-
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}:{number}: non-finite value in {line!r}")
-
-        rows.append(values)
+        rows.append(parse_row(path, number, line, columns))
 
     if not rows:
         raise InputError(f"{path}: no data lines")

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, input_path, read_text
+from sitka import parse_row, InputError, input_path, read_text
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -43,18 +43,7 @@ def read_waveforms(path):
     if len(names) < 2 or names[0] != "time":
         raise InputError(f"{path}:1: expected a header line starting with 'time'")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise InputError(f"{path}:{number}: expected {len(names)} columns, found {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number in {line!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}:{number}: non-finite value in {line!r}")
-        rows.append(values)
+    rows = [parse_row(path, number, line, len(names)) for number, line in enumerate(lines[1:], start=2)]
 
     if len(rows) < 2:
         raise InputError(f"{path}: fewer than two time points")
