@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
