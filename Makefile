@@ -4,9 +4,9 @@
 
 CONFIG     := signoff/sitka.toml
 CSA_CONFIG := signoff/csa.toml
-BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom
+BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom startup
 
-.PHONY: all channel test signoff check noise-table layout layout-plot $(BENCHES)
+.PHONY: all channel test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate $(BENCHES)
 
 all: channel
 
@@ -42,7 +42,13 @@ signoff: layout
 	tail -n 1 build/signoff_csa.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && \
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-check: test signoff
+check: test signoff headroom-schematic
+
+# The extracted CSA's devices are renumbered, so the headroom bench cannot read
+# their saturation voltages there (signoff/pending, headroom rows). Its rows
+# are checked on the schematic at every corner instead.
+headroom-schematic:
+	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # integrated noise by device group at tt and ss_hot, into doc/noise_table.rst
 # A missed row still leaves its run folder, and the rerun and table steps
@@ -55,6 +61,29 @@ noise-table:
 	-signoff sim $(CONFIG) noise --corner ss_hot
 	python3 -m sitka.noise_table rerun $(NOISE_RUNS)/ss_hot build/noise_table/ss_hot
 	python3 -m sitka.noise_table table build/noise_table/tt build/noise_table/ss_hot --output doc/noise_table.rst
+
+# operating-point hints of every bench (benches/nodeset.inc), written from the
+# RESET-high, low-range operating point at ss_cold on the schematic
+nodeset:
+	signoff sim benches/extra.toml opdump --corner ss_cold --schematic
+	python3 -m sitka.nodeset build/signoff/extra.sim.opdump/spec/opdump/ss_cold/run.log
+
+# The crossing corners of benches/crossings.toml, outside CI: each block's
+# shortest bench (CSA loop, buffer loop, replica gate, discharge tau, power,
+# test-pulse function) and hold, recovery and startup. doc/crossings.rst keeps
+# the results; a miss does not stop the others.
+CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+
+crossings: layout
+	-signoff sim benches/crossings.toml loop buffer_loop gate tau power function hold recovery startup --corner $(CROSSINGS)
+
+# Highest rate of full-scale events of one sign that hold and recovery
+# tolerate, outside CI: a train of eight events at each period, both signs and
+# both ranges, at tt (README, operating conditions).
+EVENT_PERIODS := 400u,200u,100u,50u
+
+event-rate: layout
+	-signoff sim benches/extra.toml events --corner tt --at period=$(EVENT_PERIODS) --at sign=-1,1 --at range=0,1
 
 # drawn CSA core; the GDS stays in build/
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -1,25 +1,12 @@
 * ------------------------------------------------------------------------------
-* common.inc: electrode, references and load shared by every bench
+* common.inc: supply, references, electrode and load of every bench
 * ------------------------------------------------------------------------------
 * Node names: vdd, in, out, vref, ibias. A bench drives the charge source vq
 * on node eq (a ramp of Q / 5 pF over 100 ns injects Q into IN) and its own
 * logic and VCAL sources, each through 1 kohm with 10 ns edges.
 
-.param leak_dir = 1
-
 * supply
-vvdd   vdd 0 {vdd}
-
-* electrode, 5 pF driven through 50 ohm
-relec  eq     edrive 50
-celec  edrive in     5p
-
-* leakage, 1 nA at 27 C at every corner; leak_dir 1 draws it out of IN, -1 into IN
-dlkout lkout in    dleak area={leak_dir > 0 ? 1 : 1e-6} temp=27
-dlkin  in    lkin  dleak area={leak_dir > 0 ? 1e-6 : 1} temp=27
-vlkout lkout 0     0
-vlkin  lkin  0     {vdd}
-.model dleak d is=1n n=1 cjo=0 rs=0 bv=100
+vvdd   vdd   0     {vdd}
 
 * references
 vvref  vrefs 0     1.35
@@ -28,7 +15,4 @@ iibias 0     ibias 10u
 ribias ibias 0     10meg
 cibias ibias 0     1p
 
-* sample-and-hold load behind a closed track switch
-xtrn   out   vdd   hold 0   sg13_hv_nmos w=2u l=0.45u ng=1
-xtrp   out   0     hold vdd sg13_hv_pmos w=4u l=0.4u  ng=1
-xchold hold  0     cap_cmim w=36.46u l=36.46u
+.include electrode.inc

@@ -10,8 +10,12 @@
 * python3 -m sitka.transient function.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
+
+* operating-point start: RESET high, high range
+.param ns_reset = 1
+.param ns_low = 0
+.include nodeset.inc
 
 .option klu
 

@@ -6,7 +6,6 @@
 * at and the bootstrap follows.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
 
 .option abstol=1e-13
@@ -18,6 +17,11 @@
 .param range       = 0
 .param reset_level = {vdd}
 .csparam vdd_level = {vdd}
+
+* operating-point start: the state of the op, or RESET high at the transient's start
+.param ns_reset = {reset_level/vdd}
+.param ns_low = {range}
+.include nodeset.inc
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vq     eq    0 0
@@ -34,11 +38,6 @@ rvcal  vcals vcal     100
 
 .control
 save v(vref) v(xchan.csaout) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.gate0)
-
-* gate hint from the RESET-high point
-op
-let gate_hint = v(xchan.xcore.vgate) + 0.01
-alterparam gate_guess = $&gate_hint
 
 foreach r 0 1
   alterparam range = $r

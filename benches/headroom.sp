@@ -11,10 +11,17 @@
 * margins where OUT crosses VREF - 0.87 V and VREF + 0.87 V.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
 
+* operating-point start: RESET high, high range
+.param ns_reset = 1
+.param ns_low = 0
+.include nodeset.inc
+
 .option klu
+
+* The kick of RESET's fall on IN stops the default step control at ff_hot.
+.option trtol=1
 
 .param charge = 1.5p
 

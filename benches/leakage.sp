@@ -2,13 +2,17 @@
 * ------------------------------------------------------------------------------
 * leakage.sp: DC current of the electrode leakage junction
 * ------------------------------------------------------------------------------
-* Taken at the end of a short transient after RESET, because the operating
-* point with RESET low does not converge.
+* Taken at the end of a short transient after RESET, as the channel runs in
+* use.
 * ------------------------------------------------------------------------------
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
+
+* operating-point start: RESET high, high range
+.param ns_reset = 1
+.param ns_low = 0
+.include nodeset.inc
 
 .option klu
 

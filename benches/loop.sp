@@ -6,11 +6,14 @@
 * array (b, xchan.fout), with the buffer, electrode and hold load in place.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
 
-.csparam vdd_level = {vdd}
-.param reset_level = {vdd}
+.param range = 0
+
+* operating-point start: RESET low
+.param ns_reset = 0
+.param ns_low = {range}
+.include nodeset.inc
 
 * ------------------------------------------------------------------------------
 * Channel with the CSA loop brought out
@@ -23,9 +26,9 @@ xcore  VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL csaout fout OUT sitka_co
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal loop_channel
 vq     eq 0 0
 
-vlr    lrs   0 0
+vlr    lrs   0 {range*vdd}
 rlr    lrs   lowrange 1k
-vrst   rsts  0 {reset_level}
+vrst   rsts  0 0
 rrst   rsts  reset    1k
 vtp    tps   0 0
 rtp    tps   tp       1k
@@ -38,18 +41,6 @@ ii     0 xchan.fout dc 0 ac 0
 
 .control
 save v(out) v(in) v(vref) v(xchan.fout) i(vi) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.gate0)
-
-* ------------------------------------------------------------------------------
-* Gate hint
-* ------------------------------------------------------------------------------
-
-* The RESET-high point converges from the plain hints. Its VGATE starts the
-* element gates of the RESET-low point near their level at this corner.
-op
-let gate_hint = v(xchan.xcore.vgate) + 0.01
-alterparam gate_guess = $&gate_hint
-alterparam reset_level = 0
-reset
 
 * ------------------------------------------------------------------------------
 * High range
@@ -110,7 +101,8 @@ echo "pm_high_deg = $&pm_high_deg"
 * Low range
 * ------------------------------------------------------------------------------
 
-alter vlr dc=$&vdd_level
+alterparam range = 1
+reset
 op
 set op_low = $curplot
 let op_out  = v(out)

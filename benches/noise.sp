@@ -5,10 +5,10 @@
 * The post script sitka.enc integrates noise.dat over 10 kHz to 1 MHz and
 * divides by the gain in noise_gain.txt. ngspice runs in the run folder
 * ($SIGNOFF_DIR), so both files are written there by relative path. KLU
-* breaks .noise, so the whole deck runs on the default sparse solver.
+* breaks .noise, so the operating point and .noise run on the default sparse
+* solver, and only the transient, five times faster, on KLU.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
@@ -25,23 +25,19 @@ rvcal  vcals vcal     100
 
 * RESET low for the operating point, .noise and the transient, which starts
 * from that point
-.param reset_level = {vdd}
-vrst   rsts  0 {reset_level}
+vrst   rsts  0 0
 rrst   rsts  reset    1k
+
+* operating-point start: RESET low, high range
+.param ns_reset = 0
+.param ns_low = 0
+.include nodeset.inc
 
 .control
 
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-
-* The RESET-high point converges from the plain hints. Its VGATE starts the
-* element gates of the RESET-low point near their level at this corner.
-op
-let gate_hint = v(xchan.xcore.vgate) + 0.01
-alterparam gate_guess = $&gate_hint
-alterparam reset_level = 0
-reset
 
 * A failed operating point silently turns into a transient one, so the
 * levels are checked before the noise is written.
@@ -75,6 +71,7 @@ echo "density_10k_nv = $&density_10k_nv"
 * ------------------------------------------------------------------------------
 
 save v(out)
+option klu
 tran 20n 202u
 
 * a failed meas keeps its old value, so every result starts impossible

@@ -6,10 +6,7 @@
 * for the post script python3 -m sitka.transient range.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
-
-.option klu
 
 * The kick of a range change and RESET on IN stops the default step control
 * at the cold corners.
@@ -17,6 +14,13 @@
 
 .param start_range = 0
 .param full_charge = {start_range > 0.5 ? 0.75p : 7.5p}
+
+* operating-point start: RESET high, the range at the start
+.param ns_reset = 1
+.param ns_low = {start_range}
+.include nodeset.inc
+
+.option klu
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 

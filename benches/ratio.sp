@@ -6,10 +6,7 @@
 * script python3 -m sitka.transient ratio.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
-
-.option klu
 
 * The kick of RESET's fall and the replica boost's turn-off on IN stops the
 * default step control.
@@ -18,6 +15,13 @@
 .param range       = 0
 .param fraction    = 0.5
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
+
+* operating-point start: RESET high, the range at the start
+.param ns_reset = 1
+.param ns_low = {range}
+.include nodeset.inc
+
+.option klu
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 

@@ -9,10 +9,7 @@
 * point, so they take the charge at 10 us.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
-
-.option klu
 
 * The kick of RESET's fall and the replica boost's turn-off on IN stops the
 * default step control.
@@ -23,6 +20,13 @@
 .param pulsed      = 1
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
 .param charge_at   = {pulsed > 0.5 ? 260u : 10u}
+
+* operating-point start: RESET high for the pulsed starts, low for the others
+.param ns_reset = {pulsed}
+.param ns_low = {range}
+.include nodeset.inc
+
+.option klu
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
@@ -37,13 +41,6 @@ vtp    tp       0 0
 vvcal  vcal     0 1.35
 
 .control
-* gate hint from the RESET-high point of this corner, for the runs that
-* start from the RESET-low point
-alterparam pulsed = 1
-reset
-op
-let gate_hint = v(xchan.xcore.vgate) + 0.01
-alterparam gate_guess = $&gate_hint
 set wr_singlescale
 set wr_vecnames = false
 save v(out)

@@ -7,18 +7,21 @@
 * where it is 0.7071 of its value at 300 kHz.
 
 .include common.inc
-.include nodeset.inc
 .include ../circuits/sitka_channel.sp
 
 .param range       = 0
-.param reset_level = {vdd}
+
+* operating-point start: RESET low
+.param ns_reset = 0
+.param ns_low = {range}
+.include nodeset.inc
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 vq     eq    0 dc 0 ac 1
 
 vlr    lrs   0 {range*vdd}
 rlr    lrs   lowrange 1k
-vrst   rsts  0 {reset_level}
+vrst   rsts  0 0
 rrst   rsts  reset    1k
 vtp    tps   0 0
 rtp    tps   tp       1k
@@ -27,12 +30,6 @@ rvcal  vcals vcal     100
 
 .control
 save v(out) v(in) v(vref) v(xchan.csaout) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.gate0)
-
-* gate hint from the RESET-high point
-op
-let gate_hint = v(xchan.xcore.vgate) + 0.01
-alterparam gate_guess = $&gate_hint
-alterparam reset_level = 0
 
 foreach r 0 1
   alterparam range = $r
@@ -51,8 +48,11 @@ foreach r 0 1
   let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.csaout) - v(vref)))
   let op_ok   = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.1 and abs(op_gate) lt 10
   echo "op_gate_{$range_name}_mv = $&op_gate"
+  set op_plot = $curplot
 
   ac dec 40 100 300k
+  let op_ok   = {$op_plot}.op_ok
+  let base_mv = {$op_plot}.base_mv
   let ratio = mag(v(out))/mag(v(out)[length(v(out)) - 1])
   let corner_hz = -1
   meas ac corner_hz when ratio=0.7071 rise=1

@@ -92,7 +92,7 @@ xr_pb    r_pg   r_pg   VDD  VDD  sg13_hv_pmos w=10u   l=10u   ng=1   ; long, wea
 xr_pa    VGATE  r_pg   VDD  VDD  sg13_hv_pmos w=10u   l=10u   ng=1   ; needs 0.1 V at 3.0 V
 xr_a     VGATE  VGATE  VREF VSS  sg13_hv_nmos w=0.6u  l=10u   ng=2   ; 44 times the element beta
 xr_b     r_pg   VGATE  r_s  VSS  sg13_hv_nmos w=2.4u  l=10u   ng=8   ; K = 4
-xr_r     r_s    VREF   VSS       rppd         w=0.5u  l=176.6u b=7  ; 730 kohm, sets 30.5 Mohm at tt
+xr_r     r_s    VREF   VSS       rppd         w=0.5u  l=173.1u b=7  ; 715 kohm, sets 29.9 Mohm at tt
 xr_hold  VGATE  VREF             cap_cmim     w=58u   l=58u         ; 5 pF against RESET kicks
 
 * Start-up of the replica. r_x is pulled up by a small BP-derived current and

@@ -48,7 +48,7 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * switches, so the units match. Unit 0 ties OFF to VSS.
 
 .subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB OFF VDD VSS
-xcf    IN   SIDE cap_cmim w=25.1u l=25.1u                   $ 0.95 pF MIM, 50 fF left for parasitics
+xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF left for the extracted parasitics
 xel    IN   SIDE gate VSS sitka_csa_element
 
 * bootstrap divider

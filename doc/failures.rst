@@ -169,13 +169,35 @@ a tighter and a looser abstol, ``itl1=1000`` with more gmin steps, node hints
 on the element's inner nodes, a strong restorer (VRES forced low) and an op
 after a converged RESET-high op. None converged at every corner.
 
-Status: the benches now take the corner's VGATE from a RESET-high ``op``
-and start the element gates of the RESET-low ``op`` from it (``gate_guess``
-in ``benches/nodeset.inc``). With that, and with the idle gates held at VSS
-(section 11), the loop bench found the RESET-low point at tt on the
-extracted CSA and met both phase margins without any inductor. The other
-corners are judged by the sign-off run, and rows that miss stay on
-``signoff/pending``.
+Cause, found later: ngspice's first Newton step linearises every device at
+its initial junction voltages, and a node without a hint then lands far off;
+the next device evaluation overflowed and every node went to NaN on the first
+iteration, so gmin and source stepping had nothing to work from. It was not
+the restorer: with the transient fallback switched off (``optran 1 0 0 0 0
+0``), the RESET-high point failed in the same way at tt, ss_cold and ss_hot.
+Removing hints one by one from a complete set showed that a single missing
+node (the boost delay node ``rdl`` at ss_hot) was enough, and which node
+mattered changed from corner to corner.
+
+Fix: ``benches/nodeset.inc`` now hints every node of the channel outside the
+CSA and every net of the CSA's own level (97 nodes; the units' inner nodes
+have generated names in the extracted netlist, and a hint on a missing name
+stops ngspice). It is written by ``make nodeset``
+(``python3 -m sitka.nodeset``) from the RESET-high, low-range point at
+ss_cold, with nodes within 0.9 V of VDD relative to ``{vdd}`` and the logic
+and idle-unit nodes as expressions of ``ns_reset`` and ``ns_low``, which each
+bench sets to the state of its first operating point. Plain Newton then found
+all four states (RESET high or low, either range) at all five corners, on the
+schematic and on the extracted CSA (opdump bench, 20 of 20). The gate hint
+taken from a RESET-high ``op`` is gone from every bench. Since then the loop
+bench meets both phase margins at every corner (89.8 and 75.7 deg worst), the
+tau bench runs in 17 s instead of timing out, and the gate error at the
+RESET-low point is within 0.8 mV at every corner (``signoff sim`` of loop,
+tau and gate on the extracted CSA). With KLU, the transient benches'
+solver, one point still needed more than ngspice's 100 Newton steps (RESET
+low, high range, leakage into IN, at ss_hot), so ``itl1=300`` joined the
+simulator options; with it all 40 starts of the hold bench (eight states at
+five corners) converge by Newton.
 
 11 Idle gates floating through gigaohms left the high range without a DC point
 ==============================================================================

@@ -487,7 +487,7 @@ UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'O
 
 
 def unit_array():
-    sizes = dict(cf=25.1, c1=18.1, c2=16.2, element=22, pitch=92.0, columns=7)
+    sizes = dict(cf=25.35, c1=18.1, c2=16.2, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
     ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'VSS', 'VDD', 'VSS')}
 

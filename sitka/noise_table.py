@@ -154,6 +154,9 @@ def electrons(folder):
 # ------------------------------------------------------------------------------
 
 
+# The deck runs one op before .noise, so its plots are op1, noise1 (spectrum)
+# and noise2 (integrated, current after .noise). The contributions are printed
+# from noise2, which stays current for the deck's own `setplot previous`.
 def instrument(deck):
     lines = deck.splitlines()
     found = [index for index, line in enumerate(lines) if NOISE_LINE.match(line)]
@@ -164,7 +167,6 @@ def instrument(deck):
         lines[index].rstrip() + " 1",
         "setplot noise2",
         f"print all > {DEVICES_FILE}",
-        "setplot noise1",
     ]
     return "\n".join(lines) + "\n"
 
@@ -224,7 +226,8 @@ def rst_document(rows, commit):
         "The high-range output noise of the noise bench (benches/noise.sp) is "
         f"integrated from {BAND_LOW_HZ / 1e3:g} kHz to {BAND_HIGH_HZ / 1e6:g} MHz and "
         "referred to the input as ENC in electrons through the transient gain of the "
-        "same run. The figures come from the schematic at the corners tt and ss_hot, "
+        "same run. The figures come from the channel with the CSA extracted from its "
+        "layout (the other cells from their schematics) at the corners tt and ss_hot, "
         f"source tree {commit}. Each group is the quadrature sum of the .noise "
         "contributions of its devices, and the total is the bench's own integrated "
         "noise. The groups are listed in the table below.",

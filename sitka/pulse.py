@@ -128,6 +128,37 @@ def residual_pct(wave, found, charge_time):
 
 
 # ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+
+def settle_time(path, time, out, reference, start, band):
+    """Time after start from which a node stays within band of the reference."""
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise InputError(f"{path}: time must be strictly increasing over two points or more")
+    if time[0] > start:
+        raise InputError(f"{path}: waveform starts at {time[0]:.6g} s, after {start:.6g} s")
+    if np.ptp(reference) > 1e-9:
+        raise InputError(f"{path}: the reference level is not constant over the run")
+
+    outside = np.abs(out - reference) > band
+    if outside[-1]:
+        raise InputError(
+            f"{path}: still {1e3 * (out[-1] - reference[-1]):+.4g} mV from the operating point "
+            f"at the end of the run ({time[-1]:.6g} s)"
+        )
+    if not outside.any():
+        return 0.0
+
+    # the band is left for the last time between this sample and the next
+    last = int(np.nonzero(outside)[0][-1])
+    error = np.abs(out - reference) - band
+    t0, t1, e0, e1 = time[last], time[last + 1], error[last], error[last + 1]
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1)
+    return max(0.0, float(crossing) - start)
+
+
+# ------------------------------------------------------------------------------
 # Gain and errors
 # ------------------------------------------------------------------------------
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, inl, print_figures
+from sitka import InputError, inl, print_figures, read_table
 from sitka import pulse as measure
 
 # ------------------------------------------------------------------------------
@@ -245,6 +245,40 @@ def function(folder):
     return error | {"error_pct": measure.highest(error)}
 
 
+# startup bench: VDD ramps to 10 us, RESET falls at 70 us
+# Columns of startup_RANGE.dat: time, then each node and its operating point.
+# OUT settles within 1 %FS, the bias lines and unit 0's gate within 1 % of
+# their own level.
+STARTUP_RAMP_END_S = 10e-6
+STARTUP_BAND_V = 0.01 * measure.FULL_SCALE_V
+STARTUP_NODES = ("out", "vgate", "bn", "bp", "ncas", "pcas", "ptail", "nsink", "gate0")
+STARTUP_NODE_SHARE = 0.01
+
+
+def startup_band(node, reference):
+    if node == "out":
+        return STARTUP_BAND_V
+    return STARTUP_NODE_SHARE * abs(float(reference[0]))
+
+
+def startup(folder):
+    figures = {}
+    for range_name in FULL_SCALE_CHARGE_C:
+        path = Path(folder) / f"startup_{range_name}.dat"
+        table = read_table(path, columns=1 + 2 * len(STARTUP_NODES))
+        time = table[:, 0]
+        settle = {}
+        for index, node in enumerate(STARTUP_NODES):
+            value, reference = table[:, 1 + 2 * index], table[:, 2 + 2 * index]
+            settle[node] = 1e6 * measure.settle_time(
+                f"{path} ({node})", time, value, reference, STARTUP_RAMP_END_S,
+                startup_band(node, reference))
+        figures[f"settle_{range_name}_out_us"] = settle["out"]
+        figures[f"settle_{range_name}_nodes_us"] = max(value for node, value in settle.items() if node != "out")
+        figures[f"settle_{range_name}_us"] = max(settle.values())
+    return figures | {"settle_us": max(figures[f"settle_{name}_us"] for name in FULL_SCALE_CHARGE_C)}
+
+
 BENCHES = {
     "gain":     gain,
     "ratio":    ratio,
@@ -253,6 +287,7 @@ BENCHES = {
     "recovery": recovery,
     "range":    range_change,
     "function": function,
+    "startup":  startup,
 }
 
 # ------------------------------------------------------------------------------

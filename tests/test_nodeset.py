@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# test_nodeset.py: operating-point hints written by sitka.nodeset
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from sitka import InputError
+from sitka import nodeset
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def hints(text):
+    return dict(re.findall(r"(?m)^\.nodeset v\((\S+)\)=(.+)$", text))
+
+
+@pytest.fixture
+def written():
+    point = nodeset.read_point(CASES / "opdump_short.log")
+    return hints(nodeset.nodeset(point, "tests/cases/opdump_short.log"))
+
+
+def test_levels_near_the_supply_follow_vdd(written):
+    assert written["xchan.xcore.vgate"] == "{vdd-0.430}"
+    assert written["in"] == "1.351"
+    assert written["xchan.xcore.vres"] == "1.760"
+
+
+def test_reset_and_range_logic_follow_the_state(written):
+    assert written["xchan.xcore.xbias.rst"] == "{ns_reset*vdd}"
+    assert written["xchan.xcore.xbias.rstb"] == "{(1-ns_reset)*vdd}"
+    assert written["xchan.xcore.xcsa.lr"] == "{ns_low*vdd}"
+    assert written["xchan.xcore.xbias.bpg"] == "{ns_reset > 0.5 ? vdd-0.838 : vdd}"
+    assert written["xchan.xcore.xbias.bng"] == "{ns_reset*(vdd-0.430)}"
+
+
+def test_idle_units_sit_at_vss_in_the_high_range(written):
+    assert written["xchan.xcore.xcsa.gate3"] == "{ns_low*(vdd-0.430)}"
+    assert written["xchan.xcore.xcsa.gate0"] == "{vdd-0.430}"
+
+
+def test_inside_the_csa_only_its_own_level_is_hinted(written):
+    # the extracted CSA names its units' inner nodes otherwise, and a hint on
+    # a missing name stops ngspice
+    assert written["xchan.xcore.xcsa.fold1"] == "0.229"
+    assert not any(".xu" in name for name in written)
+    assert "xchan.xcore.xbias.rst" in written
+
+
+def test_driven_nodes_resistor_nodes_and_currents_are_left_out(written):
+    assert "vdd" not in written and "reset" not in written
+    assert not any(name.endswith(".dt") or "#" in name for name in written)
+
+
+def test_a_transient_operating_point_is_refused(write):
+    text = (CASES / "opdump_short.log").read_text()
+    path = write("fallback.log", text.replace("No. of Data Rows", "Note: Transient op finished successfully\nNo. of Data Rows"))
+    with pytest.raises(InputError, match="Newton"):
+        nodeset.read_point(path)
+
+
+def test_a_listing_without_the_channel_is_refused(write):
+    path = write("other.log", "vdd = 3.0\nin = 1.35\n")
+    with pytest.raises(InputError, match="vgate"):
+        nodeset.read_point(path)
+
+
+def test_a_truncated_listing_is_refused(write):
+    text = (CASES / "opdump_short.log").read_text()
+    path = write("cut.log", text[:-12])
+    with pytest.raises(InputError, match="truncated"):
+        nodeset.read_point(path)
+
+
+def test_a_garbled_value_is_refused(write):
+    text = (CASES / "opdump_short.log").read_text()
+    path = write("garbled.log", text.replace("= 2.290000000e-01", "= 2.29O"))
+    with pytest.raises(InputError, match="fold1"):
+        nodeset.read_point(path)
