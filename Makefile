@@ -42,7 +42,9 @@ signoff: layout
 	tail -n 1 build/signoff_csa.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && \
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-check: test signoff headroom-schematic
+# The schematic headroom runs beside the sign-off, on the cores it leaves.
+check: test
+	$(MAKE) -j2 --output-sync=target signoff headroom-schematic
 
 # The extracted CSA's devices are renumbered, so the headroom bench cannot read
 # their saturation voltages there (signoff/pending, headroom rows). Its rows
@@ -75,7 +77,7 @@ nodeset:
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossings: layout
-	-signoff sim benches/crossings.toml loop buffer_loop gate tau power function hold recovery startup --corner $(CROSSINGS)
+	-signoff sim benches/crossings.toml loop buffer_loop gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
 
 # Highest rate of full-scale events of one sign that hold and recovery
 # tolerate, outside CI: a train of eight events at each period, both signs and

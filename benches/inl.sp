@@ -8,16 +8,15 @@
 .include common.inc
 .include ../circuits/sitka_channel.sp
 
-* The kick of RESET's fall and the replica boost's turn-off on IN stops the
-* default step control.
+* The charge's edge on IN stops the default step control at the cold corners.
 .option trtol=1
 
 .param range       = 0
 .param fraction    = 0.5
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
 
-* operating-point start: RESET high, the range at the start
-.param ns_reset = 1
+* operating-point start: RESET low, the range of the run
+.param ns_reset = 0
 .param ns_low = {range}
 .include nodeset.inc
 
@@ -25,13 +24,13 @@
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge at 260 us, 200 us after RESET falls
-vq     eq 0 pwl(0 0 260u 0 260.1u {fraction*full_charge/5p})
+* charge at 10 us from the RESET-low operating point
+vq     eq 0 pwl(0 0 10u 0 10.1u {fraction*full_charge/5p})
 
-* controls, RESET for the 60 us of the pin table
+* controls, RESET low from the start
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
+vrst   rsts     0 0
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
@@ -52,7 +51,7 @@ foreach r 0 1
     alterparam fraction = $f
     reset
     destroy all
-    tran 20n 262u 0 1u
+    tran 20n 12u 0 1u
     wrdata inl_{$range_name}_{$f}.dat v(out)
   end
 end

@@ -151,23 +151,23 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
    * - R1
      - No DC path for the element gates with RESET low; loop and noise benches held the RESET state with 1 GH inductors.
      - Restorer of tens of pA from TRACK to every gate, unit 0's always-on off switch removed; the inductors are gone, and the RESET-low op starts its gates from the corner's VGATE.
-     - Rows gate_error_op, pm_high, pm_low, enc_high; failures section 10. Plain op convergence at every corner is still pending.
+     - Rows gate_error_op, pm_high, pm_low, enc_high, tau_high, tau_low and the RESET-low starts of hold and recovery, on the channel's own operating point at every corner (operating-point hints of ``benches/nodeset.inc``, failures section 10).
    * - R2
      - 8 mV of gate offset moves tau by 4 %; events of one sign drag a fixed-target restorer.
      - The restorer aims at TRACK, which follows half of FOUT, so events and leakage offsets leave the gate alone.
-     - Row gate_error_op; the event-rate run is pending (event_rate).
+     - Row gate_error_op; ``make event-rate`` and the README's operating table.
    * - R3
      - The replica charged ten gates too slowly for a short RESET.
      - Ten copies of the replica diode and its source switched in by a delayed RESET.
-     - Rows range_change, function, hold and recovery with 60 us of RESET; startup pending.
+     - Rows range_change, function, hold and recovery with 60 us of RESET, and row startup, which also judges VGATE, the bias lines and unit 0's gate (failures section 15).
    * - R4
      - Benches held RESET longer than the pin table asked.
      - Every transient bench uses 60 us of RESET after its start and after each range change.
      - Benches gain, ratio, inl, hold, recovery, function, range.
    * - R5
      - Small-signal tau spreads 1.65 times over the corners.
-     - No change to the replica reference yet.
-     - Rows tau_high and tau_low (pending).
+     - No change to the replica reference. The tau bench prints the small-signal time constant in each range.
+     - Rows tau_high and tau_low at every corner, tau_high_mismatch and tau_low_mismatch with 20 samples at tt; the window it leaves for hold is failures section 17.
    * - R6
      - The element's gate-channel capacitance costs about 1 % of hold.
      - Not changed.
@@ -187,10 +187,10 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
    * - R10
      - Cascode and sink out of saturation at VREF - 0.87 V at 3.0 V.
      - 100u cascodes, W/L 200 sinks, retuned NCAS and PCAS, wide-swing buffer cascode bias.
-     - Rows headroom_low and headroom_high.
+     - Rows headroom_low and headroom_high on the schematic at every corner (``make headroom-schematic``); on the extracted CSA the bench cannot probe the renumbered devices (signoff/pending).
    * - R11
      - Gain not centred for extraction.
-     - Not trimmed; the extracted tt gain is 1.013 mV/fC.
+     - Unit MIM enlarged by 20 fF once the array was extracted (failures section 16); the extracted tt gain is 0.994 mV/fC.
      - Row gain_high in both configurations.
    * - R12
      - Function bench expected the bare MIM ratio.
@@ -202,8 +202,8 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
      - tests/test_pulse.py, tests/test_transient.py.
    * - R14
      - Crossings not run.
-     - Not run yet.
-     - Pending (crossings).
+     - ``make crossings`` (benches/crossings.toml, outside CI).
+     - doc/crossings.rst.
    * - R15
      - README figures named no run; buffer_loop loaded bias lines with ideal capacitors.
      - buffer_loop runs inside the whole channel; the README names the run of its table.
@@ -219,7 +219,7 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
    * - R18
      - Power-up RESET ends before the replica settles.
      - Replica boost and 60 us of RESET.
-     - Row gate_error_reset; startup pending.
+     - Rows gate_error_reset and startup.
    * - R19
      - The boost turning off with the ties adds injection.
      - The boost turns off about 3 us after RESET through a delayed edge, after the CSA opens the ties.

@@ -28,11 +28,9 @@ leakage. That figure was the sweep's residual error on a high-impedance node
 and vanished with ``abstol=1e-15``, so DC results on such nodes are checked
 with a tight abstol.
 
-Status: open, listed as ``element_gate_dc``. A current-limited
-pseudo-resistor biased from the NSINK line, with a guarded off switch, held
-the gate within 8 mV of VGATE in unit runs at every corner, with a restoring
-time constant of 1.7 to 8.5 ms. It still has to be run on the channel
-benches.
+Status: closed. Each gate now has a restorer towards TRACK, a level that
+follows the bootstrap (section 10), and the gate error at the RESET-low
+operating point is an own row (gate_error_op).
 
 2 No operating point from zero with KLU
 =======================================
@@ -113,14 +111,15 @@ Attempt 3: the element was lengthened from 22 to 23 devices at the same
 overdrive. Hold at ff_cold reached 90.40 %, but recovery failed at ss_cold
 (10.4 %) and ss_hot (19.4 %) for the same reason. Reverted.
 
-Status: attempt 1 is kept. Recovery is met at every corner (worst 0.64 %
-at ss_hot, once the recovery bench holds RESET for 300 µs at its start, see
+Status: attempt 1 is kept. Recovery was then met at every corner (worst
+0.64 % at ss_hot, with the 300 µs RESET that the recovery bench held then,
 section 9), and hold at ff_cold stays 0.17 % short at 89.83 %. The window
 between the fast corner's hold and the slow corners' full-scale discharge is
 narrower than the plan assumed, because the element's current at full
 scale, not its small-signal resistance, sets the recovery at 3.0 V.
 Widening it needs more gate headroom at the slow corners or a lower element
-nonlinearity, not a change of the nominal resistance.
+nonlinearity, not a change of the nominal resistance. Section 17 has the
+attempts made on the repaired discharge path.
 
 8 Replica too slow for the low range at power-up
 ================================================
@@ -133,9 +132,9 @@ well under 1 µA, so VGATE is still about 60 mV low at tt when RESET falls
 settles in 50 to 97 µs at tt, ss_cold, ff_cold and ff_hot. At ss_hot the
 unit-0 gate then drifts with the switch leakage (section 1).
 
-Status: open, listed as the startup row and as replica_drive. A stronger replica output stage or
-a smaller hold capacitor is needed, so that VGATE settles within the RESET
-time that follows the ramp.
+Status: closed. During RESET the replica runs with ten boost copies of
+its diode and source, RESET lasts at least 60 µs after the ramp, and the
+startup row is met in both ranges at every corner (section 15).
 
 9 RESET too short after a change to the low range
 =================================================
@@ -146,12 +145,12 @@ their old level. A full-scale charge then left 43 % of full scale after
 (range bench at tt, RESET pulse removed). With a 2 µs RESET the change to the
 low range still left 2.6 %. RESET connects the nine gates, which sat at VSS
 in the high range, to VGATE, and the replica needs tens of microseconds to
-charge them, so they were sampled low. The pin table now asks for at least
-100 µs of RESET after every range change, and the range bench and its own
+charge them, so they were sampled low. The pin table then asked for at least
+100 µs of RESET after every range change (60 µs since the replica boost of
+section 8), and the range bench and its own
 row range_change hold a full-scale charge after a change in each direction
-to the recovery limit. The benches that run the low range hold RESET for
-100 µs at their start for the same reason, and the recovery bench, whose
-residual is the most sensitive to the gate level, holds it for 300 µs.
+to the recovery limit. Every transient bench now holds RESET for the pin
+table's 60 µs at its start.
 
 10 RESET-low operating point does not converge at every corner
 ==============================================================
@@ -240,3 +239,115 @@ The first extraction showed 44 fF between IN and FOUT and later 49 fF
 between side and FOUT, from rails running side by side 0.6 µm apart. It
 lowered the high-range gain at tt to 0.97 mV/fC. IN, side and FOUT now have
 guard tracks, and IN to FOUT is 4 fF.
+
+15 Start-up transient stopped at its first step
+===============================================
+
+The rebuilt startup deck first started its transient with ``uic`` from 0 V
+on every node, with the channel's supply ramping while the bench's VREF,
+IBIAS and leakage sources were already at their levels. At ss_cold, ss_hot,
+ff_cold and ff_hot the low-range run stopped at 1 ns with a time step too
+small (on the input leakage junction), because IN was kicked by sources
+that had no supply behind them. Setting those sources' nodes by ``.ic`` and
+running without ``.ic`` failed in the same way. A plain operating point with
+only the channel's supply at 0 V did not help either: the 10 µA of IBIAS
+pushed its pin to 14.8 V in the unpowered mirror.
+
+Fix: the startup bench ramps the supply, VREF, VCAL, IBIAS and the logic
+inputs together from 0 in 10 µs, as the front end's own supply and
+references would, and the transient starts from a plain ``op`` with every
+source at 0 V (parameter ``up``). The reference point is a plain ``op`` at
+the same corner with every source at its level and RESET low. The bench now
+also judges VGATE, the bias lines and unit 0's gate within 1 % of their
+levels. KLU gives the same settling time as the sparse solver at tt (115.9
+against 116.1 µs) in a quarter of the time, so the deck uses it. The row is
+met at every corner (``signoff sim ... startup`` on the extracted CSA, 106 to
+128 µs, ss_cold and ss_hot the slowest, OUT in the high range the last to
+settle).
+
+16 Test-pulse steps too large in the low range
+==============================================
+
+The function row missed at ss_cold (5.39 %, limit 5 %) and sat at 3.4 to
+4.4 % at the other corners, always in the low range and always with a step
+larger than 0.5 pF × ΔV × 0.1 mV/fC. The high-range steps were 0.6 to 2.2 %
+large. Both follow from a unit that is about 0.965 pF on the extracted CSA
+instead of 1.00 pF: the unit MIM had been trimmed to 0.95 pF for 50 fF of
+estimated parasitics, and the drawn array adds less. The low range sees ten
+such units, the high range one plus about 20 fF of the idle units' switch
+capacitance, so the low range is the further off, and the ratio stays near
+9.8.
+
+Fix: the unit MIM grew from 25.1 µm to 25.35 µm square (0.949 to 0.968 pF),
+in the schematic and the layout script. The function error fell to 1.8 %
+at tt, 3.4 % at ss_cold and 1.4 % at ff_hot, the high-range gain at tt from
+1.013 to 0.994 mV/fC, and the range ratio stayed at 9.80 to 9.81 (20 samples
+at tt), all on the extracted CSA. The larger unit lengthens the discharge
+time constant by 2 %, which took recovery at ss_cold to 1.00 %FS, so the
+replica's rppd was shortened by 2 % at the same time (section 17,
+attempt 3).
+
+17 Hold at ff_cold on the repaired discharge path
+=================================================
+
+With the DC gate path, the boosted replica and the pin table's RESET, hold
+misses at ff_cold only, on the full-scale positive charge in the high range
+(OUT falling). The small charges hold 91.5 to 92.3 % there. Every figure
+below is from the extracted CSA (``signoff sim`` of hold and recovery).
+
+Start: hold 87.87 % at ff_cold, recovery 0.96 %FS at ss_cold (sign-off run
+before this note, every other corner met).
+
+Attempt 1: unit MIM enlarged by 20 fF (section 16). Hold at ff_cold 88.22 %,
+recovery 1.00 %FS at ss_cold and 0.86 %FS at ss_hot. Only these three
+corner runs were made, because recovery lost its margin.
+
+Attempt 2: attempt 1 with the lower bootstrap leg xc2 cut from 0.40 to
+0.30 pF, so the gate follows more of the side node's swing. Hold 92.24,
+92.89, 93.59, 89.32 and 91.31 % (tt, ss_cold, ss_hot, ff_cold, ff_hot),
+recovery 0.26, 1.30, 0.99, 0.27 and 0.17 %FS. The stronger bootstrap slows
+the falling edge but also lets TRACK (half of FOUT) and the gate part
+during an event, so the restorer works against the rising edge at 3.0 V.
+Reverted.
+
+Attempt 3: attempt 1 with the replica's rppd 2 % shorter (176.6 to
+173.1 µm), which brings the time constant back to its earlier value. Hold
+88.06 % at ff_cold and recovery 0.91 %FS at ss_cold; the five-corner figures
+are in the README's sign-off run. Kept.
+
+Status: hold stays on ``signoff/pending`` with 88.06 %. The full-scale
+discharge current of the element, not its small-signal resistance, uses up
+the window: at ff_cold and 3.6 V the falling edge of a full-scale charge
+discharges 1.5 times faster than a small one, and at ss_cold and 3.0 V the
+rising edge is limited by the gate's headroom below VDD. A change of the
+nominal resistance or of the bootstrap fraction trades one row for the
+other. Closing both needs a less nonlinear element (longer stack with more
+gate headroom, which 3.0 V does not leave) or a gate fraction that TRACK
+follows too.
+
+18 Gate error 100 µs after RESET at ff_cold
+===========================================
+
+Unit 0's gate is 2.08 mV from its target 100 µs after RESET falls at ff_cold
+in the low range (gate bench, extracted CSA), against 2 mV, and within
+0.8 mV at the RESET-low operating point at every corner. The ties open
+before the boost turns off, so the boost's turn-off step reaches the gates
+only through the open ties' overlap, and the restorer, which carries at
+most a few tens of pA, needs longer than 100 µs to pull the last 2 mV back
+at -40 C. A gate 2 mV off moves the time constant by about 1 %.
+
+Status: open on ``signoff/pending`` with 2.08 mV. No attempt has been made
+yet; larger dummy switches on the ties, or a slower boost turn-off, are the
+candidates.
+
+19 Tau and baseline mismatch sample without an operating point
+==============================================================
+
+In an earlier sign-off run the RESET-low, high-range operating point of
+mismatch sample 16 of the tau bench had no Newton solution (``itl1=1000``,
+``pivrel`` and KLU tried), so the three mismatch rows of tau and baseline
+were unmeasured. With the changes of sections 16 and 17 all 20 samples
+converge (tau 29.2 to 32.5 µs high range, 28.0 to 30.9 µs low range,
+baseline -3.2 to 35.6 mV, ``signoff sim ... tau --corner tt``, extracted
+CSA). The cause of the earlier failure was not found, so the rows are the
+guard.

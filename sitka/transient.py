@@ -86,7 +86,7 @@ def ratio_cases(range_name):
 def inl_cases(range_name):
     return [
         Case(f"{fraction:g}", f"inl_{range_name}_{fraction:g}.dat",
-             fraction * FULL_SCALE_CHARGE_C[range_name], CHARGE_AFTER_RESET_S)
+             fraction * FULL_SCALE_CHARGE_C[range_name], CHARGE_FROM_OP_S)
         for fraction in inl.NOMINAL_FRACTIONS
     ]
 

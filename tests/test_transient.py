@@ -69,6 +69,8 @@ def test_case_charges_and_times():
         ("gain_neg.dat", -375e-15, AFTER_RESET),
     ]
     assert [case.charge for case in transient.ratio_cases("low")] == [3.75e-12, -3.75e-12]
+    assert {case.time for case in transient.ratio_cases("high")} == {AFTER_RESET}
+    assert {case.time for case in transient.inl_cases("low")} == {FROM_OP}
 
     hold = {case.file: case for case in transient.hold_cases()}
     assert len(hold) == 32
@@ -157,7 +159,7 @@ def test_linear_steps_give_zero_inl(tmp_path, capsys):
 def test_one_bent_point_sets_the_inl(tmp_path, capsys):
     write_cases(tmp_path, transient.inl_cases("high"), 1e12)
     write_cases(tmp_path, transient.inl_cases("low"), 1e11)
-    write_response(tmp_path, "inl_low_1.dat", -0.75 * 1.02, AFTER_RESET)
+    write_response(tmp_path, "inl_low_1.dat", -0.75 * 1.02, FROM_OP)
     status, figures, _ = run_main(tmp_path, capsys, "inl")
     assert status == 0
     # 15 mV off at +FS, least-squares leverage of that point over the eleven

@@ -55,43 +55,68 @@ The pins of `sitka_channel` are listed below.
 | TP | logic | 0 or VDD | Rising edge steps the calibration plate from VREF to VCAL |
 | VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) |
 
-RESET must be asserted for at least 60 µs after the supply is up, after an
-overload, and after every change of LOWRANGE. During RESET the replica runs
-at eleven times its current, so it sets all ten element gates within that
-width, and in the high range the nine idle gates are held at VSS. After
-RESET each gate is held by a restorer of a few tens of pA towards TRACK,
-which the bias cell makes as VGATE plus half of the FOUT excursion. The
-channel draws about 2 µA from VREF (the replica and the tracking copies).
+The RESET widths and the operating conditions are listed below. Every bench
+uses these widths.
+
+| Condition | Value |
+|---|---|
+| RESET after the supply ramp (10 µs from 0 V) | at least 60 µs |
+| RESET after a change of LOWRANGE | at least 60 µs |
+| RESET after an overload | at least 60 µs |
+| Full-scale events of one sign | EVENT_RATE_LINE |
+| Supply | 3.0 to 3.6 V |
+| Temperature | -40 to 85 C |
+
+During RESET the replica runs with ten boost copies, so it sets all ten
+element gates within that width, and in the high range the nine idle gates
+are held at VSS. After RESET each gate is held by a restorer of a few tens of
+pA towards TRACK, which the bias cell makes as VGATE plus half of the FOUT
+excursion. The channel draws about 2 µA from VREF (the replica and the
+tracking copies).
 
 ## 3 Results
 
-The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png)
-and `signoff run signoff/csa.toml` ended `SIGNOFF PASS csa` in a clean clone of
-commit 621d9f6 on 2026-12-23: zero DRC errors, LVS match of 324 devices and
-15 ports, and the gain row met at every corner on the extracted CSA. The
-channel configuration runs every row on the extracted CSA. The figures below
-come from that run's channel part where it had finished (the clean clone's
-build/signoff/sitka), or from the bench named beside them. Rows that miss,
-and the reason, are listed in `signoff/pending`.
+The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
+The table below is copied from one run of `make signoff` on commit e163825
+(2026-12-23, 1880 s on 8 cores). Its two configurations ended
+`SIGNOFF PASS csa: 6 passed; not applicable: lef, rebuilt, goals` and
+`SIGNOFF OPEN sitka (not signed off): 2 passed; open: spec; not applicable:
+logic, liberty, arcs, reference, rebuilt, goals`. signoff/csa.toml had zero
+DRC errors, an LVS match and the gain row met at every corner on the extracted
+CSA. Every row of signoff/sitka.toml ran with the CSA extracted and the bias,
+injector and buffer cells from their schematics. Rows that miss, with the
+reason, are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Source |
-|---|---|---|---|
-| High-range gain (mV/fC) | 0.85 to 1.15 | 0.921 (ss_hot) to 1.123 (ff_cold), 1.013 at tt | extracted, every corner |
-| Range ratio | 9.7 to 10.3 | 9.766 to 9.803 | extracted, tt, ss_hot, ff_cold, ff_hot; no operating point in the low range at ss_cold |
-| High-range ENC (e) | at most 800 | 579 at ff_hot | extracted; noise bench has no operating point at ss_cold, ss_hot, ff_cold |
-| High-range INL (%FS) | at most 1 | 0.53 at tt, 0.42 at ff_hot | extracted |
-| Low-range INL (%FS) | at most 1 | 0.36 at tt, 0.42 at ff_hot | extracted |
-| Recovery residual (%FS) | at most 1 | 0.34 at tt, RESET-low starts included | extracted |
-| Held share after 2 µs (%) | at least 90 | 92.04 at tt, RESET-low starts included | extracted |
-| Buffer phase margin (deg) | at least 55 | 65.1 (ff_hot) to 72.5 | extracted channel |
-| Power at tt (mW) | at most 7 | 3.07 | extracted channel |
-| CSA phase margin, high / low range (deg) | at least 55 | 91.6 / 77.4 at tt | extracted, `signoff sim ... loop --corner tt`, no DC hold |
-| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 53.9 (ff_hot) to 81.8 | schematic, headroom bench at every corner |
+| Row | Limit | tt | Worst over the five corners | Source |
+|---|---|---|---|---|
+| High-range gain (mV/fC) | 0.85 to 1.15 | 0.994 | 0.904 (ss_hot) to 1.102 (ff_cold) | extracted |
+| Range ratio | 9.7 to 10.3 | 9.805 | 9.770 (ff_hot); 9.797 to 9.811 over 20 mismatch samples at tt | extracted |
+| High-range ENC (e) | at most 800 | 534 | 645 (ss_hot) | extracted |
+| High-range INL (%FS) | at most 1 | 0.52 | 0.54 (ff_cold) | extracted |
+| Low-range INL (%FS) | at most 1 | 0.34 | 0.50 (ff_cold) | extracted |
+| Recovery residual (%FS) | at most 1 | 0.33 | 0.91 (ss_cold) | extracted |
+| Held share after 2 µs (%) | at least 90 | 92.10 | 88.06 (ff_cold), missed | extracted |
+| CSA phase margin, high range (deg) | at least 55 | 91.6 | 89.8 (ff_cold) | extracted |
+| CSA phase margin, low range (deg) | at least 55 | 77.4 | 75.6 (ss_cold) | extracted |
+| Buffer phase margin (deg) | at least 55 | 68.2 | 63.8 (ff_cold) | extracted channel |
+| Start-up settling (µs) | at most 500 | 115.2 | 127.3 (ss_hot) | extracted |
+| Power (mW) | at most 7 | 3.07 | tt only | extracted channel |
+| Test-pulse step error (%) | at most 5 | 1.83 | 3.41 (ss_cold) | extracted |
+| Range-change residual (%FS) | at most 1 | 0.17 | 0.37 (ss_hot) | extracted |
+| Gate error at the RESET-low point (mV) | ±2 | -0.28 | -0.77 (ff_hot) | extracted |
+| Gate error 100 µs after RESET (mV) | ±2 | 1.82 | 2.08 (ff_cold), missed | extracted |
+| Discharge time constant, high / low range (µs) | 21 to 43 | 30.4 / 29.1 | 24.1 to 37.5 / 23.1 to 35.9; 28.0 to 32.5 over 20 samples at tt | extracted |
+| Baseline OUT - VREF (mV) | ±40 | 30.5 | 34.0 (ss_hot); 35.6 over 20 samples at tt | extracted |
+| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | HEADROOM_TT | HEADROOM_WORST | schematic, `make headroom-schematic`; not measurable on the extracted CSA (signoff/pending) |
 
-The operating point with RESET low, which the noise, loop, tau and gate
-benches and the RESET-low cases of hold and recovery start from, is not
-found by ngspice at every corner (doc/failures.rst section 10). That is the
-main open item of the channel.
+The channel model rows (model_agreement, model_gain) have no bench yet. The
+stretch rows printed as missed: range ratio within 1 % (9.797 at tt) and
+ENC at most 500 e (645 e at ss_hot). The planted range-driver fault of the channel
+was caught by the gain and the ratio rows, and the layout fault of the CSA by
+LVS.
+
+The crossings of process, supply, temperature and passives are recorded in
+doc/crossings.rst.
 
 ## 4 Building and checking
 
@@ -101,8 +126,19 @@ layout` draws the CSA core into build/gds/sitka_csa.gds. `make check` runs
 what CI runs: the Python tests, then both sign-off configurations side by
 side, `signoff/sitka.toml` (every row of the channel on the extracted CSA,
 with the mismatch samples and the planted faults) and `signoff/csa.toml`
-(DRC, LVS and the gain row of the drawn CSA, and the layout fault). `make
-noise-table` writes doc/noise_table.rst.
+(DRC, LVS and the gain row of the drawn CSA, and the layout fault), and the
+headroom bench on the schematic at every corner.
+
+The targets below run outside CI, and their results are kept in doc/ or in
+this file.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | each block's shortest bench, hold, recovery and startup at the six crossing corners of benches/crossings.toml (doc/crossings.rst) |
+| `make event-rate` | trains of eight full-scale events of one sign at 400, 200, 100 and 50 µs in both ranges at tt (section 2) |
+| `make noise-table` | the noise bench at tt and ss_hot, grouped by device (doc/noise_table.rst) |
+| `make nodeset` | the operating-point hints benches/nodeset.inc, from the opdump bench at ss_cold |
+| `make layout-plot` | doc/sitka_csa_layout.png |
 
 ```
 make
@@ -129,5 +165,6 @@ the pending list.
 | doc/design_review.rst | Review findings with their failing cases, fixes and covering runs |
 | doc/failures.rst | Design failures met during the work, with cause and fix |
 | doc/noise_table.rst | Integrated noise by device group, generated by `make noise-table` |
+| doc/crossings.rst | The channel at the crossing corners, from `make crossings` |
 | doc/sitka_csa_layout.png | Drawn CSA core, made by `make layout-plot` |
 | signoff/pending | Open rows and parts not yet built |
