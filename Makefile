@@ -53,14 +53,15 @@ headroom-schematic:
 	signoff sim $(CONFIG) headroom --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # integrated noise by device group at tt and ss_hot, into doc/noise_table.rst
+# On the schematic, because the extracted CSA's devices are renumbered.
 # A missed row still leaves its run folder, and the rerun and table steps
 # refuse a folder that is incomplete or whose contributions do not add up.
 NOISE_RUNS := build/signoff/sitka.sim.noise/spec/noise
 
 noise-table:
-	-signoff sim $(CONFIG) noise --corner tt
+	-signoff sim $(CONFIG) noise --schematic --corner tt
 	python3 -m sitka.noise_table rerun $(NOISE_RUNS)/tt build/noise_table/tt
-	-signoff sim $(CONFIG) noise --corner ss_hot
+	-signoff sim $(CONFIG) noise --schematic --corner ss_hot
 	python3 -m sitka.noise_table rerun $(NOISE_RUNS)/ss_hot build/noise_table/ss_hot
 	python3 -m sitka.noise_table table build/noise_table/tt build/noise_table/ss_hot --output doc/noise_table.rst
 
@@ -82,7 +83,7 @@ crossings: layout
 # Highest rate of full-scale events of one sign that hold and recovery
 # tolerate, outside CI: a train of eight events at each period, both signs and
 # both ranges, at tt (README, operating conditions).
-EVENT_PERIODS := 400u,200u,100u,50u
+EVENT_PERIODS := 400u,200u,100u,50u,35u,25u,20u
 
 event-rate: layout
 	-signoff sim benches/extra.toml events --corner tt --at period=$(EVENT_PERIODS) --at sign=-1,1 --at range=0,1

@@ -261,9 +261,8 @@ the same corner with every source at its level and RESET low. The bench now
 also judges VGATE, the bias lines and unit 0's gate within 1 % of their
 levels. KLU gives the same settling time as the sparse solver at tt (115.9
 against 116.1 µs) in a quarter of the time, so the deck uses it. The row is
-met at every corner (``signoff sim ... startup`` on the extracted CSA, 106 to
-128 µs, ss_cold and ss_hot the slowest, OUT in the high range the last to
-settle).
+met at every corner (104.9 to 127.3 µs in the README's sign-off run,
+ss_cold and ss_hot the slowest, OUT in the high range the last to settle).
 
 16 Test-pulse steps too large in the low range
 ==============================================
@@ -312,8 +311,9 @@ Reverted.
 
 Attempt 3: attempt 1 with the replica's rppd 2 % shorter (176.6 to
 173.1 µm), which brings the time constant back to its earlier value. Hold
-88.06 % at ff_cold and recovery 0.91 %FS at ss_cold; the five-corner figures
-are in the README's sign-off run. Kept.
+92.10, 92.93, 94.08, 88.06 and 90.86 % (tt, ss_cold, ss_hot, ff_cold,
+ff_hot), recovery 0.33, 0.91, 0.78, 0.35 and 0.23 %FS (the README's sign-off
+run). Kept.
 
 Status: hold stays on ``signoff/pending`` with 88.06 %. The full-scale
 discharge current of the element, not its small-signal resistance, uses up
@@ -329,16 +329,21 @@ follows too.
 ===========================================
 
 Unit 0's gate is 2.08 mV from its target 100 µs after RESET falls at ff_cold
-in the low range (gate bench, extracted CSA), against 2 mV, and within
-0.8 mV at the RESET-low operating point at every corner. The ties open
-before the boost turns off, so the boost's turn-off step reaches the gates
-only through the open ties' overlap, and the restorer, which carries at
-most a few tens of pA, needs longer than 100 µs to pull the last 2 mV back
-at -40 C. A gate 2 mV off moves the time constant by about 1 %.
+in the low range (gate bench, extracted CSA, sign-off run of the README),
+against 2 mV. The low range reads 1.5 to 2.1 mV at every corner and the
+high range 0.55 to 0.85 mV, while the RESET-low operating point is within
+0.8 mV everywhere. The gate is about 2 mV high right after the ties open,
+which fits the channel charge of the PMOS tie xsr1 as it turns off. The
+restorer's time constant is milliseconds, so the offset is still there at
+100 µs. In the high range the output baseline moves by about 30 mV after
+RESET (3.8 mV in the low range), and the gate follows it with a bootstrap
+fraction a little under the target's 0.5, which takes about 1 mV off the
+figure there.
 
 Status: open on ``signoff/pending`` with 2.08 mV. No attempt has been made
-yet; larger dummy switches on the ties, or a slower boost turn-off, are the
-candidates.
+yet. The candidates are a half-size dummy PMOS on each gate driven by RST,
+or a slower RSTB edge, so that the tie's charge leaves through xsr2 to
+VGATE.
 
 19 Tau and baseline mismatch sample without an operating point
 ==============================================================
@@ -349,5 +354,9 @@ mismatch sample 16 of the tau bench had no Newton solution (``itl1=1000``,
 were unmeasured. With the changes of sections 16 and 17 all 20 samples
 converge (tau 29.2 to 32.5 µs high range, 28.0 to 30.9 µs low range,
 baseline -3.2 to 35.6 mV, ``signoff sim ... tau --corner tt``, extracted
-CSA). The cause of the earlier failure was not found, so the rows are the
-guard.
+CSA), samples 5 and 11 only after ngspice's gmin stepping in the high
+range. Those two samples are fragile: when the ratio bench was tried from the
+RESET-low operating point with KLU, their high-range point came out with OUT
+at 2.25 V, and the post script refused it. The ratio bench therefore keeps
+its RESET start. The cause of the earlier failure was not found, so the rows
+are the guard.

@@ -226,8 +226,9 @@ def rst_document(rows, commit):
         "The high-range output noise of the noise bench (benches/noise.sp) is "
         f"integrated from {BAND_LOW_HZ / 1e3:g} kHz to {BAND_HIGH_HZ / 1e6:g} MHz and "
         "referred to the input as ENC in electrons through the transient gain of the "
-        "same run. The figures come from the channel with the CSA extracted from its "
-        "layout (the other cells from their schematics) at the corners tt and ss_hot, "
+        "same run. The figures come from the schematics of every cell, because the "
+        "extracted CSA's devices carry no names that map to the groups, at the "
+        "corners tt and ss_hot, "
         f"source tree {commit}. Each group is the quadrature sum of the .noise "
         "contributions of its devices, and the total is the bench's own integrated "
         "noise. The groups are listed in the table below.",

@@ -56,14 +56,19 @@ The pins of `sitka_channel` are listed below.
 | VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) |
 
 The RESET widths and the operating conditions are listed below. Every bench
-uses these widths.
+uses these widths. The event rate comes from `make event-rate` on commit
+b824c76 with the CSA extracted, at tt: trains of eight full-scale events
+every 50 µs held at least 90.3 % of each step and left at most 0.21 %FS
+200 µs after the last, in both ranges and with both signs. Every 35 µs
+(28.6 kHz) the held share fell to 88.3 %. At ff_cold a single full-scale
+event already misses the hold row (section 3).
 
 | Condition | Value |
 |---|---|
 | RESET after the supply ramp (10 µs from 0 V) | at least 60 µs |
 | RESET after a change of LOWRANGE | at least 60 µs |
 | RESET after an overload | at least 60 µs |
-| Full-scale events of one sign | EVENT_RATE_LINE |
+| Full-scale events of one sign | at most 20 kHz (one every 50 µs) at tt |
 | Supply | 3.0 to 3.6 V |
 | Temperature | -40 to 85 C |
 
@@ -107,8 +112,11 @@ reason, are listed in `signoff/pending`.
 | Gate error 100 µs after RESET (mV) | ±2 | 1.82 | 2.08 (ff_cold), missed | extracted |
 | Discharge time constant, high / low range (µs) | 21 to 43 | 30.4 / 29.1 | 24.1 to 37.5 / 23.1 to 35.9; 28.0 to 32.5 over 20 samples at tt | extracted |
 | Baseline OUT - VREF (mV) | ±40 | 30.5 | 34.0 (ss_hot); 35.6 over 20 samples at tt | extracted |
-| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | HEADROOM_TT | HEADROOM_WORST | schematic, `make headroom-schematic`; not measurable on the extracted CSA (signoff/pending) |
+| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 54.5 (low end, ff_hot), 62.0 (high end, ss_cold) | schematic, `make headroom-schematic` on commit b824c76; not measurable on the extracted CSA (signoff/pending) |
 
+On the schematics, with estimated wire loads, the high-range ENC is 558 e at
+tt and 673 e at ss_hot (doc/noise_table.rst), above the 650 e that the
+schematic was to leave for drawing; the drawn CSA adds less than estimated.
 The channel model rows (model_agreement, model_gain) have no bench yet. The
 stretch rows printed as missed: range ratio within 1 % (9.797 at tt) and
 ENC at most 500 e (645 e at ss_hot). The planted range-driver fault of the channel
@@ -135,7 +143,7 @@ this file.
 | Target | Runs |
 |---|---|
 | `make crossings` | each block's shortest bench, hold, recovery and startup at the six crossing corners of benches/crossings.toml (doc/crossings.rst) |
-| `make event-rate` | trains of eight full-scale events of one sign at 400, 200, 100 and 50 µs in both ranges at tt (section 2) |
+| `make event-rate` | trains of eight full-scale events of one sign every 400 to 20 µs, both signs and both ranges, at tt (section 2) |
 | `make noise-table` | the noise bench at tt and ss_hot, grouped by device (doc/noise_table.rst) |
 | `make nodeset` | the operating-point hints benches/nodeset.inc, from the opdump bench at ss_cold |
 | `make layout-plot` | doc/sitka_csa_layout.png |
