@@ -82,8 +82,9 @@ tracking copies).
 ## 3 Results
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
-The table below is copied from one run of `make signoff` on commit e163825
-(2026-12-23, 1880 s on 8 cores). Its two configurations ended
+The table below is copied from one run of `bash .ci/run` in a clean clone of
+commit cd61ab3 (2026-12-23, CI wall time 1619 s on 8 cores, of which 1604 s
+for the two sign-off configurations side by side). They ended
 `SIGNOFF PASS csa: 6 passed; not applicable: lef, rebuilt, goals` and
 `SIGNOFF OPEN sitka (not signed off): 2 passed; open: spec; not applicable:
 logic, liberty, arcs, reference, rebuilt, goals`. signoff/csa.toml had zero
@@ -112,7 +113,7 @@ reason, are listed in `signoff/pending`.
 | Gate error 100 µs after RESET (mV) | ±2 | 1.82 | 2.08 (ff_cold), missed | extracted |
 | Discharge time constant, high / low range (µs) | 21 to 43 | 30.4 / 29.1 | 24.1 to 37.5 / 23.1 to 35.9; 28.0 to 32.5 over 20 samples at tt | extracted |
 | Baseline OUT - VREF (mV) | ±40 | 30.5 | 34.0 (ss_hot); 35.6 over 20 samples at tt | extracted |
-| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 54.5 (low end, ff_hot), 62.0 (high end, ss_cold) | schematic, `make headroom-schematic` on commit b824c76; not measurable on the extracted CSA (signoff/pending) |
+| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 54.5 (low end, ff_hot), 62.0 (high end, ss_cold) | schematic, `make headroom-schematic` in the same CI run; not measurable on the extracted CSA (signoff/pending) |
 
 On the schematics, with estimated wire loads, the high-range ENC is 558 e at
 tt and 673 e at ss_hot (doc/noise_table.rst), above the 650 e that the
