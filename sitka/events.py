@@ -21,7 +21,6 @@ from sitka import pulse as measure
 
 EVENTS = 8
 FIRST_EVENT_S = 10e-6
-FULL_SCALE_CHARGE_C = (0.75e-12, 7.5e-12)     # high range, low range
 
 HOLD_MIN_PCT = 90.0
 RESIDUAL_MAX_PCT = 1.0
@@ -43,15 +42,14 @@ def read_setup(path):
 
 def train(folder):
     folder = Path(folder)
-    period, low = read_setup(folder / "events_setup.txt")
+    period, _ = read_setup(folder / "events_setup.txt")
     wave = measure.read_waveform(folder / "events.dat")
-    full_charge = FULL_SCALE_CHARGE_C[1 if low else 0]
 
-    # the sign of the train from the first event's step
+    # the sign of the train's steps from the first event
     first = FIRST_EVENT_S
     quiescent = measure.baseline_at(wave, first)
     excursion = wave.at(first + measure.PEAK_WINDOW_S, "first peak") - quiescent
-    charge = -full_charge if excursion > 0 else full_charge
+    sign = 1.0 if excursion > 0 else -1.0
 
     # baselines of a piled-up train lie far from VREF, so each event is taken
     # against the level just before it, without the single-event guard
@@ -62,7 +60,7 @@ def train(folder):
         times, levels = wave.window(start, start + measure.PEAK_WINDOW_S, "peak window end")
         peak_index = int(abs(levels - baseline).argmax())
         step = float(levels[peak_index]) - baseline
-        if charge * step >= 0:
+        if sign * step <= 0:
             raise InputError(f"{wave.path}: event {index + 1} stepped {step:+.4g} V, against the train's sign")
         late = wave.at(float(times[peak_index]) + measure.HOLD_DELAY_S, "hold")
         steps.append(step)

@@ -7,7 +7,7 @@
 # Newton close enough at all five corners.
 #
 # The hints are written from one converged operating point, the RESET-high,
-# low-range point at ss_cold (3.0 V), printed by the bench build/opdump.sp with
+# low-range point at ss_cold (3.0 V), printed by the bench benches/opdump.sp with
 # `print all`. A node within 0.9 V of VDD is written relative to {vdd}. The
 # nodes that RESET, LOWRANGE or the RESET boost switch are written as
 # expressions of the deck parameters ns_reset and ns_low (0 or 1), which each
@@ -24,7 +24,7 @@ from sitka import InputError, read_text
 SOURCE_VDD = 3.0          # supply of the corner the hints come from
 NEAR_VDD = 0.9            # nodes this close to VDD follow it
 
-# nodes held by the benches' own sources, and internal nodes of resistors
+# nodes held by the benches' own sources
 DRIVEN = {"vdd", "eq", "lkout", "lkin", "vrefs", "reset", "lowrange", "tp", "vcal"}
 
 # logic levels: the node is high when the state is 1 (or 0 for the inverse)
