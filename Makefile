@@ -2,30 +2,48 @@
 # Makefile: sitka-charge build and checks
 # ------------------------------------------------------------------------------
 
+SHELL      := /bin/bash
+
 CONFIG     := signoff/sitka.toml
 CSA_CONFIG := signoff/csa.toml
-BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom startup
+BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom startup model
 
-.PHONY: all channel test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate $(BENCHES)
+.PHONY: schematic characteristics all channel python-packages plot-packages test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate records plots $(BENCHES)
 
 all: channel
 
-# channel at the typical corner, every bench of the configuration
-# A bench that misses a row or fails is listed at the end and the others still run.
-channel:
+# Python packages the project imports, installed where they are missing
+python-packages:
+	@python3 -c "import numpy, scipy, pytest" 2>/dev/null || \
+		python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+plot-packages: python-packages
+	@python3 -c "import matplotlib" 2>/dev/null || \
+		python3 -m pip install --quiet --disable-pip-version-check matplotlib
+
+# Every bench of the configuration at the typical corner, side by side on the
+# cores, without the mismatch samples (make check runs those). A bench that
+# misses a row or fails is listed at the end and the others still run.
+CHANNEL_LOG := build/channel.log
+
+channel: python-packages layout
 	@benches=$$(awk '/^\[/ { section = $$1 } section == "[[bench]]" && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CONFIG)); \
 	[ -n "$$benches" ] || { echo "no bench found in $(CONFIG)"; exit 1; }; \
-	failed=""; \
-	for bench in $$benches; do \
-		signoff sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "missed a row or failed at tt:$$failed"; exit 1; fi; \
+	mkdir -p build; \
+	signoff sim $(CONFIG) $$benches --corner tt --samples 0 2>&1 | tee $(CHANNEL_LOG); status=$${PIPESTATUS[0]}; \
+	table="$$(grep -o 'runs in [^ ]*' $(CHANNEL_LOG) | tail -n 1 | cut -d' ' -f3)/table.md"; \
+	echo; echo "--- rows at tt ---"; \
+	if [ -f "$$table" ]; then cat "$$table"; else echo "no table written ($$table)"; status=1; fi; \
+	missed=$$(grep '^row ' $(CHANNEL_LOG) | grep -v ', met \|, measured ' || true); \
+	if [ -n "$$missed" ] || [ "$$status" -ne 0 ]; then \
+		echo; echo "--- missed or failed at tt ---"; echo "$$missed"; exit 1; \
+	fi; \
 	echo "every bench met its rows at tt"
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
-test:
+test: python-packages
 	python3 -m pytest -q tests
 
 # whole sign-off; OPEN passes while every miss is listed in signoff/pending
@@ -98,3 +116,42 @@ layout:
 # picture of the drawn core
 layout-plot: layout
 	$(KLAYOUT) -rd input=build/gds/sitka_csa.gds -rd output=doc/sitka_csa_layout.png -r layout/plot_csa.py
+
+# Records too long for CI, from the channel model at tt, into doc/records.rst
+# and doc/plots/records_*.png
+MODEL_RUN := build/signoff/sitka.sim.model/spec/model/tt
+
+records: plot-packages layout
+	signoff sim $(CONFIG) model --corner tt
+	python3 -m sitka.records $(MODEL_RUN) --output doc \
+		--run-name "signoff sim $(CONFIG) model --corner tt at commit $$(git rev-parse --short HEAD)"
+
+# Datasheet plots from runs of the extracted channel and the model, into doc/plots
+PLOT_TT := build/signoff/sitka.sim.inl+recovery+loop+startup+model/spec
+
+plots: plot-packages layout
+	-signoff sim $(CONFIG) noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+	-signoff sim $(CONFIG) inl recovery loop startup model --corner tt
+	python3 -m sitka.plots --noise build/signoff/sitka.sim.noise/spec --tt $(PLOT_TT) --output doc/plots
+
+# Every bench but headroom on the schematics at the five corners, for the
+# schematic columns of the datasheet (headroom comes from headroom-schematic)
+SCHEMATIC_LOG := build/schematic.log
+EXTRACTED_RUN ?= make check at commit $(shell git rev-parse --short HEAD)
+SCHEMATIC_RUN ?= make schematic at commit $(shell git rev-parse --short HEAD)
+
+schematic: python-packages
+	@benches=$$(awk '/^\[/ { section = $$1 } section == "[[bench]]" && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CONFIG) | grep -v '^headroom$$'); \
+	mkdir -p build; \
+	signoff sim $(CONFIG) $$benches --schematic --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 2>&1 | tee $(SCHEMATIC_LOG)
+
+# doc/characteristics.rst from the sign-off of make check (extracted CSA) and
+# the schematic runs above
+characteristics: python-packages
+	python3 -m sitka.characteristics --limits signoff/sitka.limits.toml signoff/sitka.toml \
+		--extracted build/signoff/sitka/spec/values.csv \
+		--schematic "$$(grep -o 'runs in [^ ]*' $(SCHEMATIC_LOG) | tail -n 1 | cut -d' ' -f3)/values.csv" \
+			build/signoff/sitka.sim.headroom/spec/values.csv \
+		--extracted-run "$(EXTRACTED_RUN)" --schematic-run "$(SCHEMATIC_RUN)" \
+		--output doc/characteristics.rst
+

@@ -40,6 +40,8 @@ vi     xchan.fout xchan.csaout dc 0 ac 0
 ii     0 xchan.fout dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames = false
 save v(out) v(in) v(vref) v(xchan.fout) i(vi) v(xchan.xcore.vgate) v(xchan.xcore.xcsa.gate0)
 
 * ------------------------------------------------------------------------------
@@ -78,6 +80,7 @@ let lmag = db(loop)
 let lph  = 180/pi*cph(loop)
 let dc_loop_high_db = lmag[0]
 echo "dc_loop_high_db = $&dc_loop_high_db"
+wrdata loop_high.dat lmag lph
 
 * a failed meas keeps its old value, so both results start impossible
 let unity_hz = -1
@@ -133,6 +136,7 @@ let lmag = db(loop)
 let lph  = 180/pi*cph(loop)
 let dc_loop_low_db = lmag[0]
 echo "dc_loop_low_db = $&dc_loop_low_db"
+wrdata loop_low.dat lmag lph
 
 let unity_hz = -1
 let ph_deg   = -1000

@@ -360,3 +360,23 @@ RESET-low operating point with KLU, their high-range point came out with OUT
 at 2.25 V, and the post script refused it. The ratio bench therefore keeps
 its RESET start. The cause of the earlier failure was not found, so the rows
 are the guard.
+
+20 Midway share of the wire-plane model
+=======================================
+
+The grain-crossing replay takes the charge induced on a sensing wire from a
+two-dimensional weighting potential: one plane of sixteen 0.2 mm wires at
+20 mm pitch between grounded sheets 40 mm away (``sitka.grain``). For a grain
+midway between two wires it gives 21.6 % of the charge on each of them,
+against the 30 % of the finite-element simulation in Trajectory Sensor and
+Readout Electronics of a Cosmic Dust Telescope, 2.2.2. With the sheets moved
+far away the share only reaches 26 %, and the side frame and the crossed
+wires of the neighbouring planes that the model leaves out would lower it
+further. A 1 mm wire radius would give 32 %, so the simulated figure is
+likely that of a coarsely meshed wire. The geometry was not fitted to the
+figure.
+
+Status: the test ``test_midway_share_near_the_simulated_figure`` stays in as
+a listed miss (``grain_midway_share`` on ``signoff/pending``). The replay
+uses the model's own shares, so its charges are sized by the share at each
+crossing point and the recovered-charge error does not depend on it.
