@@ -47,7 +47,7 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * An idle unit's gate is held at VSS. Every unit has its own gate node and
 * switches, so the units match. Unit 0 ties OFF to VSS.
 
-.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB OFF VDD VSS
+.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
 xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF left for the extracted parasitics
 xel    IN   SIDE gate VSS sitka_csa_element
 
@@ -60,6 +60,7 @@ xrr    gate VRES TRACK VDD sg13_hv_pmos w=0.3u l=10u ng=1   $ subthreshold, a co
 
 * gate switches to the replica level
 xsr1   gate RSTB rx    VDD sg13_hv_pmos w=1u l=0.4u ng=1    $ p alone, gate levels near 2.6 V are beyond an hv n
+xsd    gate RST  gate  VDD sg13_hv_pmos w=0.5u l=0.4u ng=1  $ half of xsr1, takes back the charge xsr1 leaves on the gate
 xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ long, so nine idle units leave VGATE unloaded in RESET
 xrx    rx   OFF  VSS   VSS sg13_hv_nmos w=0.3u l=2u ng=1    $ holds rx of an idle unit, so no node floats
 
@@ -108,16 +109,16 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
 * feedback array, unit 0 always in the loop
-xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb VSS VDD VSS sitka_csa_unit
-xu1    IN side gate1 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu2    IN side gate2 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu3    IN side gate3 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu4    IN side gate4 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu5    IN side gate5 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu6    IN side gate6 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu7    IN side gate7 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu8    IN side gate8 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
-xu9    IN side gate9 VREF VGATE TRACK VRES rstb lrb VDD VSS sitka_csa_unit
+xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
+xu1    IN side gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu2    IN side gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu3    IN side gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu4    IN side gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu5    IN side gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu6    IN side gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu7    IN side gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu8    IN side gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu9    IN side gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz

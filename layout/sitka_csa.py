@@ -479,17 +479,18 @@ def switches_logic():
 UNIT_DEVICES = [  # name  kind  w    l     ng  d       g       s        b
     ('xrr',  'p', 0.3, 10.0, 1, 'gate', 'VRES',  'TRACK', 'VDD'),
     ('xsr1', 'p', 1.0, 0.4,  1, 'gate', 'RSTB',  'rx',    'VDD'),
+    ('xsd',  'p', 0.5, 0.4,  1, 'gate', 'RST',   'gate',  'VDD'),
     ('xsr2', 'p', 0.5, 2.0,  1, 'rx',   'OFF',   'VGATE', 'VDD'),
     ('xrx',  'n', 0.3, 2.0,  1, 'rx',   'OFF',   'VSS',   'VSS'),
     ('xoff', 'n', 1.0, 2.0,  1, 'gate', 'OFF',   'VSS',   'VSS'),
 ]
-UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'OFF', 'VDD', 'VSS')
+UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
 
 
 def unit_array():
     sizes = dict(cf=25.35, c1=18.1, c2=16.2, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
-    ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'VSS', 'VDD', 'VSS')}
+    ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
 
     def mims(x0, nets=None):
         n = nets or {}
@@ -505,7 +506,7 @@ def unit_array():
                 caps += mims(x0)
                 continue
             unit = units[column - 1]
-            outer = ports.get(unit, ('IN', 'side', f'gate{unit}', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'lrb', 'VDD', 'VSS'))
+            outer = ports.get(unit, ('IN', 'side', f'gate{unit}', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
             nets = dict(zip(UNIT_PORTS, outer))
             local = lambda net: nets.get(net, f'u{unit}.{net}')
             own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'gate', 'VREF')})
