@@ -340,10 +340,67 @@ RESET (3.8 mV in the low range), and the gate follows it with a bootstrap
 fraction a little under the target's 0.5, which takes about 1 mV off the
 figure there.
 
-Status: open on ``signoff/pending`` with 2.08 mV. No attempt has been made
-yet. The candidates are a half-size dummy PMOS on each gate driven by RST,
-or a slower RSTB edge, so that the tie's charge leaves through xsr2 to
-VGATE.
+Every figure below is from the extracted CSA. The gate error comes from
+``signoff sim signoff/sitka.toml gate --corner tt,ff_cold,ss_cold`` and
+``--corner ss_hot,ff_hot``.
+
+Start: the sign-off run of the README gives the gate error in the table
+below, with the low range over 2 mV at ff_cold only.
+
+Attempt 1: each unit gets a dummy PMOS xsd of 0.5 µm by 0.4 µm (half of
+xsr1's area), with source and drain on the unit's gate and its own gate on
+rst, in the schematic and in layout/sitka_csa.py. When RSTB rises, rst falls
+one inverter later, and the dummy's channel takes back the charge that xsr1
+leaves on the gate. The unit gains a port RST, and the unit rows one rst
+rail, which runs between the lrb and rstb rails and not beside a gate rail
+(0.30 fF from gate0 to rst, against 0.45 fF to rstb). The array grows by
+3 µm in height. LVS, DRC and the whole csa configuration pass
+(``signoff run signoff/csa.toml``).
+
+The gate error 100 µs after RESET is listed below in mV, before and with the
+dummy.
+
+=========  ===========  ==========  ===============  ==============
+Corner     High, start  Low, start  High, attempt 1  Low, attempt 1
+=========  ===========  ==========  ===============  ==============
+tt         0.750        1.816       -0.675           0.376
+ss_cold    0.755        1.776       -0.603           0.416
+ss_hot     0.610        1.582       -0.677           0.291
+ff_cold    0.945        2.081       -0.677           0.431
+ff_hot     0.637        1.713       -0.854           0.190
+=========  ===========  ==========  ===============  ==============
+
+The dummy takes 1.4 to 1.7 mV off both ranges, which centres the low range
+near zero and leaves the high range below zero by the bootstrap term of
+section 18. The RESET-low operating point stays within -0.69 to 0.01 mV.
+
+The side rows were run with ``signoff sim signoff/sitka.toml startup hold
+recovery --corner ff_cold`` and ``--corner ss_cold``, and with
+``signoff sim signoff/sitka.toml gain tau --corner tt``. Their figures are
+given below, before and with the dummy.
+
+====================================  ============  =========
+Row and corner                        Start         Attempt 1
+====================================  ============  =========
+startup at ff_cold                    104.9 µs      103.4 µs
+startup at ss_cold                    127.3 µs      123.9 µs
+hold at ff_cold                       88.06 %       88.08 %
+hold at ss_cold                       92.93 %       93.01 %
+recovery at ff_cold                   0.35 %FS      0.38 %FS
+recovery at ss_cold                   0.91 %FS      0.91 %FS
+gain_high at tt                       0.9943 mV/fC  0.9944 mV/fC
+tau_high, tau_low at tt               30.43, 29.10  30.44, 29.10 µs
+tau_high_mismatch at tt               29.2 to 32.5  29.3 to 32.1 µs
+tau_low_mismatch at tt                28.0 to 30.9  28.1 to 30.8 µs
+baseline_mismatch at tt               -3.2 to 35.6  0.4 to 35.4 mV
+====================================  ============  =========
+
+Hold at ff_cold does not move, so it stays a miss of section 17. The
+mismatch draws are not the same samples as before, because every unit now
+has one more device. All 20 samples converge. Kept.
+
+Status: met at every corner, worst -0.85 mV at ff_hot in the high range.
+Attempts with a smaller xsr1 or a slower RSTB edge were not needed.
 
 19 Tau and baseline mismatch sample without an operating point
 ==============================================================
