@@ -132,7 +132,8 @@ PLOT_TT := build/signoff/sitka.sim.inl+recovery+loop+startup+model/spec
 plots: plot-packages layout
 	-signoff sim $(CONFIG) noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
 	-signoff sim $(CONFIG) inl recovery loop startup model --corner tt
-	python3 -m sitka.plots --noise build/signoff/sitka.sim.noise/spec --tt $(PLOT_TT) --output doc/plots
+	python3 -m sitka.plots --noise build/signoff/sitka.sim.noise/spec/noise --tt $(PLOT_TT) --output doc/plots \
+		--run-name "signoff sim $(CONFIG) noise (five corners), inl recovery loop startup model --corner tt at commit $$(git rev-parse --short HEAD)"
 
 # Every bench but headroom on the schematics at the five corners, for the
 # schematic columns of the datasheet (headroom comes from headroom-schematic)

@@ -41,7 +41,7 @@ RESET and unit leakage runs at tt, ff_hot and ss_cold).
        good channel and 10 with the range driver swapped.
      - medium
      - ``ratio`` is gain_high over gain_low.
-     - Rows ratio and ratio_mismatch. The range-driver fault is pending.
+     - Rows ratio and ratio_mismatch, and the range-driver fault of ``signoff/sitka.toml``, caught by gain_high.
    * - 3
      - A PMOS discharge element cannot be biased at ss_cold, because its
        gate would need to sit near 0 V.
@@ -108,7 +108,7 @@ RESET and unit leakage runs at tt, ff_hot and ss_cold).
      - high
      - A configuration that runs the gain and noise benches on the channel
        with the extracted CSA at every corner, against the same limits.
-     - Pending (``extracted_gain_enc``) until the CSA core is drawn.
+     - Every row of ``signoff/sitka.toml`` runs with the CSA extracted, and ``signoff/csa.toml`` holds its gain row (enc_high and gain_high at every corner).
    * - 12
      - An INL fit through ±25 to ±100 % only absorbs a gain that differs
        between the polarities. With +2 % and -2 % the fit passes at
@@ -126,14 +126,12 @@ RESET and unit leakage runs at tt, ff_hot and ss_cold).
        rails. In operation the gate holds its RESET level on its capacitors
        for milliseconds, but not indefinitely.
      - high
-     - Open. A current-limited pseudo-resistor biased from the NSINK line,
-       with a guarded off switch, held the gate within 8 mV of VGATE in unit
-       runs at every corner with a restoring time constant of 1.7 to 8.5 ms.
-       It has not been run on the channel benches yet.
-     - Pending (``element_gate_dc``). The transient benches start from a
-       RESET pulse and run for under 0.7 ms. The loop and noise benches
-       hold the RESET state at DC with 1 GH inductors across the reset
-       switches, which are open circuits in the band.
+     - Each gate has a subthreshold restorer towards TRACK, which follows
+       the bootstrap target (failures section 10). The inductors are gone
+       from every bench.
+     - Rows gate_error_op and gate_error_reset at every corner, and the
+       RESET-low operating points of the loop, noise, tau, hold and
+       recovery benches.
 
 2 Review of the first cut
 =========================
