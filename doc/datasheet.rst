@@ -308,8 +308,11 @@ parallel density i_n², so the input charge density is
 S_q = e_n² C_t² + i_n² / ω², and the output density is S_q times the squared
 transfer.
 
-The terms and the model's figures from the model bench at each corner are
-listed below (CSA extracted, run of section 4).
+The terms and the model's figures at each corner are listed below, from
+``signoff sim signoff/sitka.toml model`` at the five corners on the circuit of
+commit 43b99e3 (CSA extracted), before the gate tie's dummy device was added.
+The CI run of commit a792996, which has it, gives an agreement of 0.71 to
+1.20 % and a model gain of 0.914 to 1.110 mV/fC.
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,8 @@ def run_deck(deck):
     return text
 
 
-def staircase(sign, in_op):
+def staircase():
+    # levels are expressions of the deck's in_op and sign parameters
     points = [(0.0, f"{{in_op}}")]
     for index in range(1, len(STAIR_LEVELS_V)):
         start = index * STAIR_DWELL_S
@@ -86,16 +87,12 @@ def staircase(sign, in_op):
 # ------------------------------------------------------------------------------
 
 
-def read_rows(path, columns):
-    return read_table(path, columns)
-
-
 def read_open_loop(folder):
-    operating = read_rows(folder / "open_loop_op.dat", 5)
-    up = read_rows(folder / "open_loop_up.dat", 4)
-    down = read_rows(folder / "open_loop_down.dat", 4)
+    operating = read_table(folder / "open_loop_op.dat", 5)
+    up = read_table(folder / "open_loop_up.dat", 4)
+    down = read_table(folder / "open_loop_down.dat", 4)
     sweep = np.vstack([down[::-1], up[1:]])
-    ac = read_rows(folder / "open_loop_ac.dat", 5)
+    ac = read_table(folder / "open_loop_ac.dat", 5)
 
     frequency = ac[:, 0]
     gain = -(ac[:, 1] + 1j * ac[:, 2]) / (ac[:, 3] + 1j * ac[:, 4])
@@ -124,7 +121,7 @@ def crossing_frequency(frequency, magnitude, level, what):
 
 
 def admittance_at(path, frequency_hz):
-    table = read_rows(path, 3)
+    table = read_table(path, 3)
     index = int(np.argmin(np.abs(np.log(table[:, 0] / frequency_hz))))
     omega = 2 * math.pi * table[index, 0]
     # i(vin) counts current out of the circuit into the source
@@ -140,7 +137,7 @@ def read_element(folder):
 
     volts, amps = [], []
     for sign, file in ((1, "element_positive.dat"), (-1, "element_negative.dat")):
-        table = read_rows(folder / file, 4)
+        table = read_table(folder / file, 4)
         time, across, current = table[:, 0], table[:, 1], table[:, 2]
         if time[-1] < len(STAIR_LEVELS_V) * STAIR_DWELL_S * 0.999:
             raise InputError(f"{folder / file}: ends at {time[-1]:.4g} s, before the last step")
@@ -163,17 +160,17 @@ def read_element(folder):
 
 
 def read_buffer(folder):
-    up = read_rows(folder / "buffer_up.dat", 3)
-    down = read_rows(folder / "buffer_down.dat", 3)
+    up = read_table(folder / "buffer_up.dat", 3)
+    down = read_table(folder / "buffer_down.dat", 3)
     sweep = np.vstack([down[::-1], up[1:]])
-    ac = read_rows(folder / "buffer_ac.dat", 3)
+    ac = read_table(folder / "buffer_ac.dat", 3)
     magnitude = np.abs(ac[:, 1] + 1j * ac[:, 2])
     bandwidth = crossing_frequency(ac[:, 0], magnitude / magnitude[0], 1 / math.sqrt(2), "buffer response")
     return sweep[:, 1], sweep[:, 2], bandwidth
 
 
 def read_noise(folder, name, electrode_f):
-    table = read_rows(folder / f"noise_{name}_{round(electrode_f * 1e12)}p.dat", 3)
+    table = read_table(folder / f"noise_{name}_{round(electrode_f * 1e12)}p.dat", 3)
     frequency, input_density = table[:, 0], table[:, 1]
     # inoise is referred to the electrode drive, which puts C_e times it into IN
     return frequency, (input_density * electrode_f)**2
@@ -298,7 +295,7 @@ def simulate(settings):
     in_op = read_open_loop(folder)["in_op_v"]
 
     element = [".param range = 0", ".param sign = 1", f".param in_op = {in_op:.12g}",
-               f".csparam staircase_stop = {len(STAIR_LEVELS_V) * STAIR_DWELL_S:.9g}", staircase(1, in_op)]
+               f".csparam staircase_stop = {len(STAIR_LEVELS_V) * STAIR_DWELL_S:.9g}", staircase()]
     run_deck(write_deck(folder, "element", settings, element))
     run_deck(write_deck(folder, "buffer", settings))
     run_deck(write_deck(folder, "noise", settings, [".param range = 0"]))
@@ -331,7 +328,7 @@ def figures(folder):
         "enc_high_e":      channel.enc_electrons(scopes["high"]),
         "enc_low_e":       channel.enc_electrons(scopes["low"]),
     }
-    result.update(replay.figures(channel, scopes, vref))
+    result.update(replay.figures(channel, scopes))
     return result
 
 

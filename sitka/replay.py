@@ -122,7 +122,7 @@ def noise_floor_electrons(channel, scope, plane):
 # ------------------------------------------------------------------------------
 
 
-def figures(channel, scopes, vref=None):
+def figures(channel, scopes):
     plane = grain.WirePlane()
     result = {}
     for name in ("high", "low"):

@@ -119,8 +119,10 @@ reason, are listed in `signoff/pending`.
 On the schematics, with estimated wire loads, the high-range ENC is 558 e at
 tt and 673 e at ss_hot (doc/noise_table.rst), above the 650 e that the
 schematic was to leave for drawing; the drawn CSA adds less than estimated.
-The channel model rows (model_agreement, model_gain) have no bench yet. The
-stretch rows printed as missed: range ratio within 1 % (9.797 at tt) and
+The table predates the channel model and the gate tie's dummy device. The
+clean-clone CI run of commit a792996, which has both, is the source of the
+datasheet's table (doc/characteristics.rst): there the model rows and the gate
+error after RESET are met at every corner. The stretch rows printed as missed: range ratio within 1 % (9.797 at tt) and
 ENC at most 500 e (645 e at ss_hot). The planted range-driver fault of the channel
 was caught by the gain and the ratio rows, and the layout fault of the CSA by
 LVS.
