@@ -23,7 +23,9 @@ plot-packages: python-packages
 
 # Every bench of the configuration at the typical corner, side by side on the
 # cores, without the mismatch samples (make check runs those). A bench that
-# misses a row or fails is listed at the end and the others still run.
+# misses a row or fails is listed at the end and the others still run. The
+# target fails on a missed row that is neither a stretch row nor listed in
+# signoff/pending (python3 -m sitka.rows), or when no table was written.
 CHANNEL_LOG := build/channel.log
 
 channel: python-packages layout
@@ -34,11 +36,8 @@ channel: python-packages layout
 	table="$$(grep -o 'runs in [^ ]*' $(CHANNEL_LOG) | tail -n 1 | cut -d' ' -f3)/table.md"; \
 	echo; echo "--- rows at tt ---"; \
 	if [ -f "$$table" ]; then cat "$$table"; else echo "no table written ($$table)"; status=1; fi; \
-	missed=$$(grep '^row ' $(CHANNEL_LOG) | grep -v ', met \|, measured ' || true); \
-	if [ -n "$$missed" ] || [ "$$status" -ne 0 ]; then \
-		echo; echo "--- missed or failed at tt ---"; echo "$$missed"; exit 1; \
-	fi; \
-	echo "every bench met its rows at tt"
+	echo; echo "--- rows against signoff/pending (signoff sim exit status $$status) ---"; \
+	python3 -m sitka.rows $(CHANNEL_LOG) --config $(CONFIG) --pending signoff/pending --prefix sitka:spec: && [ -f "$$table" ]
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt

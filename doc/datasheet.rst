@@ -237,6 +237,13 @@ from the channel model for the replayed crossing.
    Start-up from a 10 µs supply ramp with a 60 µs RESET, startup bench at tt,
    extracted CSA.
 
+The start-up row's figure comes from the high range. In the low range RESET
+holds OUT at its baseline through the ramp, and the kick at RESET's fall
+(3.8 mV at tt, startup bench of ``make`` in a fresh clone of be1a781,
+extracted CSA) stays inside the 1 %FS band, so OUT reads as settled from the
+end of the ramp; the bias lines and the element gate settle within 21.4 µs
+there.
+
 .. figure:: plots/grain_crossing.png
 
    A grain crossing midway between two wires at 20 km/s, replayed through

@@ -134,7 +134,11 @@ doc/crossings.rst.
 
 `make` runs every bench of the channel at the typical corner side by side on
 the cores, without the mismatch samples, and ends with one table of the
-figures against their limits and a list of the rows that missed. `make
+figures against their limits, then sorts the rows that missed
+(`python3 -m sitka.rows`): it fails on a miss that is neither a stretch row
+nor listed in `signoff/pending`. In a fresh clone of be1a781 it took 5 min 15 s
+on 8 cores, with the stretch ENC row and the two headroom rows (not
+measurable on the extracted CSA, listed) as its misses. `make
 layout` draws the CSA core into build/gds/sitka_csa.gds. `make check` runs
 what CI runs: the Python tests, then both sign-off configurations side by
 side, `signoff/sitka.toml` (every row of the channel on the extracted CSA,
