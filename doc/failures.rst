@@ -426,12 +426,26 @@ two-dimensional weighting potential: one plane of sixteen 0.2 mm wires at
 20 mm pitch between grounded sheets 40 mm away (``sitka.grain``). For a grain
 midway between two wires it gives 21.6 % of the charge on each of them,
 against the 30 % of the finite-element simulation in Trajectory Sensor and
-Readout Electronics of a Cosmic Dust Telescope, 2.2.2. With the sheets moved
-far away the share only reaches 26 %, and the side frame and the crossed
-wires of the neighbouring planes that the model leaves out would lower it
-further. A 1 mm wire radius would give 32 %, so the simulated figure is
-likely that of a coarsely meshed wire. The geometry was not fitted to the
-figure.
+Readout Electronics of a Cosmic Dust Telescope, 2.2.2. The geometries tried
+are listed below, each computed with ``sitka.grain.WirePlane`` at commit
+2ea669a (model figures).
+
+===========================================  ==============  ============
+Geometry                                     Sheet distance  Midway share
+===========================================  ==============  ============
+16 wires of 0.2 mm at 20 mm pitch (nominal)  40 mm           21.6 %
+16 wires of 0.2 mm at 20 mm pitch            80 mm           24.2 %
+16 wires of 0.2 mm at 20 mm pitch            10 m            25.8 %
+31 wires of 0.2 mm at 10 mm pitch            40 mm           26.4 %
+31 wires of 0.2 mm at 10 mm pitch            10 m            27.7 %
+16 wires of 1 mm at 20 mm pitch              40 mm           32.0 %
+===========================================  ==============  ============
+
+No geometry of the stated wires reaches 30 %, even with the sheets removed.
+The side frame and the crossed wires of the neighbouring planes, which the
+model leaves out, would lower the share further. Only a wire several times
+thicker than the stated 0.2 mm gives 30 %, so the simulated figure is likely
+that of a coarsely meshed wire. The geometry was not fitted to the figure.
 
 Status: the test ``test_midway_share_near_the_simulated_figure`` stays in as
 a listed miss (``grain_midway_share`` on ``signoff/pending``). The replay
