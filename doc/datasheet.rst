@@ -490,4 +490,6 @@ peers built for detectors of 90 pF and more.
 share at ff_cold and at one crossing, the headroom rows on the extracted CSA (a limitation of the sign-off tool,
 met on the schematic), the midway share of the wire-plane model, the
 schematic's high-range ENC above 650 e at ss_hot, and the idle gates that are
-held at VSS rather than floated.
+held at VSS rather than floated. A schematic that floats them through a
+biased subthreshold NMOS (doc/failures.rst section 11) gives 570.7 e at ss_hot
+and meets every row run on it, but it is not drawn yet.

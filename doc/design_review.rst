@@ -176,7 +176,7 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
      - Row enc_high; doc/noise_table.rst.
    * - R8
      - Idle gates clamped to VSS load IN with the upper legs.
-     - xshn widened. Floating idle gates were built and withdrawn, failures section 11.
+     - xshn widened. Floating idle gates were built and withdrawn, failures section 11; its third attempt (a biased subthreshold NMOS per idle gate) meets every row run on the schematic and is not drawn yet.
      - Row enc_high; pending idle_gate_float.
    * - R9
      - Drawing adds capacitance at IN.

@@ -210,7 +210,74 @@ holds in the loop bench. The idle gates are held hard at VSS again (xoff,
 no node of the array floats. The noise bench gives 567 e at tt on the
 schematic this way, against 503 e with floating idle gates.
 
-Status: open as ``idle_gate_float``.
+Two further attempts were made on the schematic at commit 2ea669a. Both
+switch xoff only while RESET is high in the high range (a NOR of rstb and lr
+in the array, with its series PMOS ordered rstb next to the output, because
+the other order left the ss_hot point needing gmin stepping), and both cut an
+idle unit's restorer at its source (a PMOS from TRACK and a small NMOS
+holding the cut node), so the restorer's tens of pA no longer reach an idle
+gate.
+
+- Attempt 2 leaves the idle gate on the off current of a wide xoff (20 µm by
+  0.45 µm, returned to lr) with a half-size dummy against its channel charge.
+  It meets every bench run at tt, but at ff_cold the noise bench has no
+  operating point (gmin and source stepping fail, the idle gate lands at
+  0.90 V). xsr1's leakage with its gate at VDD is not thermally activated,
+  while xoff's off current collapses at -40 C, so the gate has no DC level
+  near VSS there.
+- Attempt 3 adds a subthreshold NMOS (0.3 µm by 10 µm) from each idle gate
+  to VSS, biased from one copy of the restorer into four copies of itself, so
+  it sinks about a quarter of a restorer's current (5.6 to 17.7 pA over the
+  corners, an estimated 2 to 5 GΩ). The operating point converges by Newton
+  at all five corners, and the idle gates sit between 0 and 26 mV.
+
+The figures of attempt 3 against the schematic as built are listed below,
+each from ``signoff sim signoff/sitka.toml BENCH --schematic --samples 0`` at
+the corner named.
+
+=================================  =======  ========  =========
+Row                                Corner   As built  Attempt 3
+=================================  =======  ========  =========
+enc_high (e)                       tt       557.9     487.9
+enc_high (e)                       ss_hot   673.3     570.7
+enc_high (e)                       ff_cold  449.7     405.4
+pm_high (deg)                      ss_cold  91.6      87.0
+tau_high (µs)                      ss_cold  36.58     36.50
+gate_error_reset, high range (mV)  tt       0.732     0.781
+range_change (%FS)                 tt       0.198     0.199
+startup (µs)                       tt       100.9     88.6
+hold (%)                           tt       92.32     92.33
+recovery (%FS)                     tt       0.165     0.179
+=================================  =======  ========  =========
+
+Attempt 3 meets every row that was run and brings the schematic's ENC at
+ss_hot under the 650 e it was to leave for drawing. No bench was run at
+ff_hot (only its operating point by hand), nor the benches not listed or the
+mismatch samples. It is not in the product, because it adds three devices and
+a gate line to every unit tile and seven devices to the array, so the drawn
+CSA, its LVS and the whole sign-off must be redone with it. Its devices are
+listed below, with unit 0 tying OFF, CLAMP and FLOAT to VSS.
+
+::
+
+    * sitka_csa_unit, new ports CLAMP FLOAT
+    xrr    gate VRES  rs    VDD sg13_hv_pmos w=0.3u l=10u ng=1
+    xrs    rs   OFF   TRACK VDD sg13_hv_pmos w=0.3u l=1u  ng=1
+    xrh    rs   OFF   VSS   VSS sg13_hv_nmos w=0.3u l=2u  ng=1
+    xoff   gate CLAMP VSS   VSS sg13_hv_nmos w=1u   l=2u  ng=1
+    xpr    gate FLOAT VSS   VSS sg13_hv_nmos w=0.3u l=10u ng=1
+
+    * sitka_csa, clamp = NOR(rstb, lr) and the pseudo-resistor bias
+    xkn1   clamp rstb  VSS   VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+    xkn2   clamp lr    VSS   VSS sg13_hv_nmos w=1u   l=0.45u ng=1
+    xkp1   kp    lr    VDD   VDD sg13_hv_pmos w=4u   l=0.4u  ng=1
+    xkp2   clamp rstb  kp    VDD sg13_hv_pmos w=4u   l=0.4u  ng=1
+    xfp    float VRES  TRACK VDD sg13_hv_pmos w=0.3u l=10u  ng=1
+    xfd    float float VSS   VSS sg13_hv_nmos w=1.2u l=10u  ng=4
+    xfl    float lr    VSS   VSS sg13_hv_nmos w=0.3u l=2u   ng=1
+
+Status: open as ``idle_gate_float`` and ``enc_high_schematic``, with attempt
+3 as the change to draw.
 
 12 Replica boost edge stops the time step
 =========================================

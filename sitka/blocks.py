@@ -57,18 +57,28 @@ def write_deck(folder, name, environment, lines=()):
     return deck
 
 
-def run_deck(deck):
+def start_deck(deck):
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+    return deck, process
 
+
+def finish_deck(started):
+    deck, process = started
+    returncode = process.wait()
+    log = deck.with_suffix(".log")
     text = log.read_text(errors="replace")
     found = ERROR_LINE.search(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {returncode}, see {log}")
     if found:
         raise SimulationError(f"{deck.name}: ngspice reported '{found.group(0).strip()}', see {log}")
     return text
+
+
+def run_deck(deck):
+    return finish_deck(start_deck(deck))
 
 
 def staircase():
@@ -291,15 +301,25 @@ def environment():
 def simulate(settings):
     folder = Path(settings["folder"])
 
-    run_deck(write_deck(folder, "open_loop", settings, [".param range = 0"]))
-    in_op = read_open_loop(folder)["in_op_v"]
+    # The element deck needs IN's operating point from the open loop. The
+    # other blocks are independent, so they run beside those two, each
+    # ngspice on one thread, and every one is waited for before any failure
+    # is raised.
+    beside = [start_deck(write_deck(folder, "buffer", settings)),
+              start_deck(write_deck(folder, "noise", settings, [".param range = 0"])),
+              start_deck(write_deck(folder, "gain", settings))]
+    try:
+        run_deck(write_deck(folder, "open_loop", settings, [".param range = 0"]))
+        in_op = read_open_loop(folder)["in_op_v"]
 
-    element = [".param range = 0", ".param sign = 1", f".param in_op = {in_op:.12g}",
-               f".csparam staircase_stop = {len(STAIR_LEVELS_V) * STAIR_DWELL_S:.9g}", staircase()]
-    run_deck(write_deck(folder, "element", settings, element))
-    run_deck(write_deck(folder, "buffer", settings))
-    run_deck(write_deck(folder, "noise", settings, [".param range = 0"]))
-    run_deck(write_deck(folder, "gain", settings))
+        element = [".param range = 0", ".param sign = 1", f".param in_op = {in_op:.12g}",
+                   f".csparam staircase_stop = {len(STAIR_LEVELS_V) * STAIR_DWELL_S:.9g}", staircase()]
+        run_deck(write_deck(folder, "element", settings, element))
+    finally:
+        for _, process in beside:
+            process.wait()
+    for started in beside:
+        finish_deck(started)
 
 
 def figures(folder):

@@ -83,49 +83,52 @@ tracking copies).
 ## 3 Results
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
-The table below is copied from one run of `bash .ci/run` in a clean clone of
-commit cd61ab3 (2026-12-23, CI wall time 1619 s on 8 cores, of which 1604 s
-for the two sign-off configurations side by side). They ended
-`SIGNOFF PASS csa: 6 passed; not applicable: lef, rebuilt, goals` and
-`SIGNOFF OPEN sitka (not signed off): 2 passed; open: spec; not applicable:
-logic, liberty, arcs, reference, rebuilt, goals`. signoff/csa.toml had zero
-DRC errors, an LVS match and the gain row met at every corner on the extracted
-CSA. Every row of signoff/sitka.toml ran with the CSA extracted and the bias,
-injector and buffer cells from their schematics. Rows that miss, with the
-reason, are listed in `signoff/pending`.
+The table below is copied from one run of `bash .ci/run` with HOME empty in
+a clean clone of commit a600483 (2026-12-23, CI wall time 2591 s on 8 cores,
+with schematic simulations of another study running beside it on two
+cores). The circuits, benches and limits of that commit are those of this
+one. The run ended `SIGNOFF PASS csa: 5 passed; not applicable: lock, lef,
+rebuilt, goals` and `SIGNOFF OPEN sitka (not signed off): 1 passed; open:
+spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
+goals`. signoff/csa.toml had zero DRC errors, an LVS match and the gain row
+met at every corner on the extracted CSA. Every row of signoff/sitka.toml ran
+with the CSA extracted and the bias, injector and buffer cells from their
+schematics. Rows that miss, with the reason, are listed in `signoff/pending`.
 
 | Row | Limit | tt | Worst over the five corners | Source |
 |---|---|---|---|---|
 | High-range gain (mV/fC) | 0.85 to 1.15 | 0.994 | 0.904 (ss_hot) to 1.102 (ff_cold) | extracted |
-| Range ratio | 9.7 to 10.3 | 9.805 | 9.770 (ff_hot); 9.797 to 9.811 over 20 mismatch samples at tt | extracted |
+| Range ratio | 9.7 to 10.3 | 9.805 | 9.770 (ff_hot); 9.795 to 9.814 over 20 mismatch samples at tt | extracted |
 | High-range ENC (e) | at most 800 | 534 | 645 (ss_hot) | extracted |
-| High-range INL (%FS) | at most 1 | 0.52 | 0.54 (ff_cold) | extracted |
-| Low-range INL (%FS) | at most 1 | 0.34 | 0.50 (ff_cold) | extracted |
+| High-range INL (%FS) | at most 1 | 0.51 | 0.53 (ff_cold) | extracted |
+| Low-range INL (%FS) | at most 1 | 0.34 | 0.49 (ff_cold) | extracted |
 | Recovery residual (%FS) | at most 1 | 0.33 | 0.91 (ss_cold) | extracted |
-| Held share after 2 µs (%) | at least 90 | 92.10 | 88.06 (ff_cold), missed | extracted |
+| Held share after 2 µs (%) | at least 90 | 92.15 | 88.08 (ff_cold), missed | extracted |
 | CSA phase margin, high range (deg) | at least 55 | 91.6 | 89.8 (ff_cold) | extracted |
-| CSA phase margin, low range (deg) | at least 55 | 77.4 | 75.6 (ss_cold) | extracted |
+| CSA phase margin, low range (deg) | at least 55 | 77.4 | 75.7 (ss_cold) | extracted |
 | Buffer phase margin (deg) | at least 55 | 68.2 | 63.8 (ff_cold) | extracted channel |
-| Start-up settling (µs) | at most 500 | 115.2 | 127.3 (ss_hot) | extracted |
+| Start-up settling (µs) | at most 500 | 112.5 | 124.1 (ss_hot) | extracted |
 | Power (mW) | at most 7 | 3.07 | tt only | extracted channel |
-| Test-pulse step error (%) | at most 5 | 1.83 | 3.41 (ss_cold) | extracted |
-| Range-change residual (%FS) | at most 1 | 0.17 | 0.37 (ss_hot) | extracted |
-| Gate error at the RESET-low point (mV) | ±2 | -0.28 | -0.77 (ff_hot) | extracted |
-| Gate error 100 µs after RESET (mV) | ±2 | 1.82 | 2.08 (ff_cold), missed | extracted |
-| Discharge time constant, high / low range (µs) | 21 to 43 | 30.4 / 29.1 | 24.1 to 37.5 / 23.1 to 35.9; 28.0 to 32.5 over 20 samples at tt | extracted |
-| Baseline OUT - VREF (mV) | ±40 | 30.5 | 34.0 (ss_hot); 35.6 over 20 samples at tt | extracted |
+| Test-pulse step error (%) | at most 5 | 1.82 | 3.37 (ss_cold) | extracted |
+| Range-change residual (%FS) | at most 1 | 0.17 | 0.38 (ss_hot) | extracted |
+| Gate error at the RESET-low point (mV) | ±2 | -0.28 | -0.69 (ff_hot) | extracted |
+| Gate error 100 µs after RESET (mV) | ±2 | -0.68 | -0.85 (ff_hot) | extracted |
+| Discharge time constant, high / low range (µs) | 21 to 43 | 30.4 / 29.1 | 24.1 to 37.5 / 23.1 to 35.9; 28.1 to 32.1 over 20 samples at tt | extracted |
+| Baseline OUT - VREF (mV) | ±40 | 30.5 | 34.0 (ss_hot); 35.4 over 20 samples at tt | extracted |
+| Model against transistors, high-range gain (%) | at most 3 | 0.83 | 1.20 (ff_hot) | model, terms from the extracted CSA |
+| High-range gain from the model (mV/fC) | 0.85 to 1.15 | 1.003 | 0.914 (ss_hot) to 1.110 (ff_cold) | model, terms from the extracted CSA |
+| Recovered-charge error of replayed crossings, high / low range (%) | none | 12.4 / 12.1 | 21.1 (ss_hot) / 18.4 (ss_cold) | model |
+| Noise floor of replayed crossings, high / low range (e) | none | 1033 / 5548 | 1247 / 6624 (ff_hot) | model |
 | Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 54.5 (low end, ff_hot), 62.0 (high end, ss_cold) | schematic, `make headroom-schematic` in the same CI run; not measurable on the extracted CSA (signoff/pending) |
 
 On the schematics, with estimated wire loads, the high-range ENC is 558 e at
 tt and 673 e at ss_hot (doc/noise_table.rst), above the 650 e that the
 schematic was to leave for drawing; the drawn CSA adds less than estimated.
-The table predates the channel model and the gate tie's dummy device. The
-clean-clone CI run of commit a792996, which has both, is the source of the
-datasheet's table (doc/characteristics.rst): there the model rows and the gate
-error after RESET are met at every corner. The stretch rows printed as missed: range ratio within 1 % (9.797 at tt) and
-ENC at most 500 e (645 e at ss_hot). The planted range-driver fault of the channel
-was caught by the gain and the ratio rows, and the layout fault of the CSA by
-LVS.
+The stretch rows printed as missed: range ratio within 1 % (9.795 worst over
+the samples) and ENC at most 500 e (645 e at ss_hot). The planted faults were
+all caught: the range-driver fault of the channel by the gain and the ratio
+rows, the unit-MIM fault by the model's gain row, and the layout fault of the
+CSA by LVS.
 
 The crossings of process, supply, temperature and passives are recorded in
 doc/crossings.rst.
