@@ -84,10 +84,12 @@ tracking copies).
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
 The table below is copied from one run of `bash .ci/run` with HOME empty in
-a clean clone of commit a600483 (2026-12-23, CI wall time 2591 s on 8 cores,
-with schematic simulations of another study running beside it on two
-cores). The circuits, benches and limits of that commit are those of this
-one. The run ended `SIGNOFF PASS csa: 5 passed; not applicable: lock, lef,
+a clean clone of commit d4c107d (2026-12-23, CI wall time 2319 s on 8 cores,
+of which 1981 s for the channel's rows and 311 s for its planted faults).
+Those rows are about 14400 s of single-thread ngspice work, so on 8 cores
+the run stays above the 30 minutes it was meant to keep to. An earlier run of
+a600483, with the same circuits and benches, gave the same figures in every
+row. The run ended `SIGNOFF PASS csa: 5 passed; not applicable: lock, lef,
 rebuilt, goals` and `SIGNOFF OPEN sitka (not signed off): 1 passed; open:
 spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
 goals`. signoff/csa.toml had zero DRC errors, an LVS match and the gain row
