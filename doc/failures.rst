@@ -518,3 +518,27 @@ Status: the test ``test_midway_share_near_the_simulated_figure`` stays in as
 a listed miss (``grain_midway_share`` on ``signoff/pending``). The replay
 uses the model's own shares, so its charges are sized by the share at each
 crossing point and the recovered-charge error does not depend on it.
+
+21 Sign-off over 30 minutes on 8 cores
+======================================
+
+``bash .ci/run`` in a clean clone of d4c107d, with nothing else running,
+took 2319 s: 1981 s for the channel's rows and 311 s for its planted faults,
+the CSA's configuration running beside them. The channel's 17 benches at five
+corners and their 60 mismatch samples add up to about 14400 s of
+single-thread ngspice time (file times of each run folder), so 8 cores need
+at least 1800 s for the rows alone. Hold and recovery take about 430 s and
+400 s a corner, the 25 ratio runs about 90 s each, and two tau mismatch
+samples (1 and 17) about 390 s each because their RESET-low point needs
+gmin stepping twice, once for the op and again for the AC analysis. Those
+two start late in the run and end it.
+
+The model's independent block decks now run side by side. A ``signoff sim
+signoff/sitka.toml model --corner tt`` call then took 134 s, extraction
+included, where the bench alone had taken about 205 s at tt in the run of
+a600483. The faults took 311 s in the
+d4c107d run against 563 s in the run of a600483, which had schematic
+simulations running beside it, so the two times do not compare exactly. The
+rest is not fixed. Hold and recovery could read their two
+figures from one set of transients, and the tau bench could start its
+samples from a point that needs no stepping.
