@@ -35,9 +35,9 @@ channel: python-packages layout
 	signoff sim $(CONFIG) $$benches --corner tt --samples 0 2>&1 | tee $(CHANNEL_LOG); status=$${PIPESTATUS[0]}; \
 	table="$$(grep -o 'runs in [^ ]*' $(CHANNEL_LOG) | tail -n 1 | cut -d' ' -f3)/table.md"; \
 	echo; echo "--- rows at tt ---"; \
-	if [ -f "$$table" ]; then cat "$$table"; else echo "no table written ($$table)"; status=1; fi; \
+	if [ -f "$$table" ]; then cat "$$table"; else echo "no table written ($$table)"; exit 1; fi; \
 	echo; echo "--- rows against signoff/pending (signoff sim exit status $$status) ---"; \
-	python3 -m sitka.rows $(CHANNEL_LOG) --config $(CONFIG) --pending signoff/pending --prefix sitka:spec: && [ -f "$$table" ]
+	python3 -m sitka.rows $(CHANNEL_LOG) --limits signoff/sitka.limits.toml $(CONFIG) --pending signoff/pending --prefix sitka:spec:
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt

@@ -492,4 +492,5 @@ met on the schematic), the midway share of the wire-plane model, the
 schematic's high-range ENC above 650 e at ss_hot, and the idle gates that are
 held at VSS rather than floated. A schematic that floats them through a
 biased subthreshold NMOS (doc/failures.rst section 11) gives 570.7 e at ss_hot
-and meets every row run on it, but it is not drawn yet.
+and meets every row run on it (schematic, ``signoff sim --schematic`` runs at
+commit 2ea669a), but it is not drawn yet.

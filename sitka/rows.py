@@ -10,16 +10,15 @@ listed.
 A row line reads ``row NAME, STATUS[: detail]``. STATUS starting with ``met``
 or ``measured`` (a row with no limit) is a pass; any other status (missed, not
 measured, failed) is a miss. Stretch rows are the ``[[spec]]`` tables with
-``stretch = true`` in the configuration or the file it includes.
+``stretch = true`` in the limit files given.
 """
 
 import argparse
 import re
 import sys
-import tomllib
-from pathlib import Path
 
 from sitka import InputError, read_text
+from sitka.characteristics import read_limits
 
 ROW = re.compile(r"^row (?P<name>[A-Za-z0-9_]+), (?P<status>[^:]+)(?::(?P<detail>.*))?$")
 PASSING = ("met", "measured")
@@ -40,19 +39,9 @@ def read_rows(text, source="log"):
     return rows
 
 
-def stretch_rows(config):
-    """Names of the stretch rows of a configuration and the file it includes."""
-    config = Path(config)
-    try:
-        tables = tomllib.loads(read_text(config))
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(f"{config}: {error}") from None
-    names = {spec["name"] for spec in tables.get("spec", []) if spec.get("stretch")}
-    include = tables.get("include")
-    if include:
-        for path in [include] if isinstance(include, str) else include:
-            names |= stretch_rows(Path(path) if Path(path).exists() else config.parent / Path(path).name)
-    return names
+def stretch_rows(paths):
+    """Names of the stretch rows of the limit files."""
+    return {spec["name"] for path in paths for spec in read_limits(path) if spec.get("stretch")}
 
 
 def pending_rows(text, prefix):
@@ -89,13 +78,13 @@ def main(argv=None):
         description="Sort the row lines of a signoff sim log against signoff/pending.",
     )
     parser.add_argument("log")
-    parser.add_argument("--config", required=True)
+    parser.add_argument("--limits", nargs="+", required=True, help="files whose [[spec]] tables name the stretch rows")
     parser.add_argument("--pending", required=True)
     parser.add_argument("--prefix", required=True, help="key prefix of the configuration's rows in pending")
     args = parser.parse_args(argv)
     try:
         rows = read_rows(read_text(args.log), args.log)
-        stretch = stretch_rows(args.config)
+        stretch = stretch_rows(args.limits)
         listed = pending_rows(read_text(args.pending), args.prefix)
     except InputError as error:
         print(f"rows: {error}", file=sys.stderr)

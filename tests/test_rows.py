@@ -34,14 +34,14 @@ def write(tmp_path, name, text):
     return path
 
 
-def config(tmp_path):
-    limits = write(tmp_path, "limits.toml", LIMITS)
-    return write(tmp_path, "channel.toml", f'include = "{limits}"\n\n[[spec]]\nname = "baseline"\n')
+def limits(tmp_path):
+    return [str(write(tmp_path, "limits.toml", LIMITS)),
+            str(write(tmp_path, "channel.toml", '[[spec]]\nname = "baseline"\n'))]
 
 
 def test_rows_sort_into_met_stretch_listed_and_unlisted(tmp_path):
     log = rows.read_rows(LOG)
-    sorted_rows = rows.sort_rows(log, rows.stretch_rows(config(tmp_path)), rows.pending_rows(PENDING, "sitka:spec:"))
+    sorted_rows = rows.sort_rows(log, rows.stretch_rows(limits(tmp_path)), rows.pending_rows(PENDING, "sitka:spec:"))
     assert [name for name, _, _ in sorted_rows["met"]] == ["leakage", "model_noise_floor_low"]
     assert [name for name, _, _ in sorted_rows["stretch"]] == ["enc_high_stretch"]
     assert [name for name, _, _ in sorted_rows["listed"]] == ["headroom_low"]
@@ -50,7 +50,7 @@ def test_rows_sort_into_met_stretch_listed_and_unlisted(tmp_path):
 
 def test_main_fails_on_an_unlisted_miss_and_passes_when_it_is_listed(tmp_path, capsys):
     log = write(tmp_path, "channel.log", LOG)
-    arguments = [str(log), "--config", str(config(tmp_path)), "--prefix", "sitka:spec:", "--pending"]
+    arguments = [str(log), "--limits", *limits(tmp_path), "--prefix", "sitka:spec:", "--pending"]
     assert rows.main(arguments + [str(write(tmp_path, "pending", PENDING))]) == 1
     assert "MISS NOT LISTED hold" in capsys.readouterr().out
     listed = PENDING + "sitka:spec:hold              88.06 % at ff_cold\n"
@@ -68,7 +68,7 @@ def test_garbled_row_line_fails():
 
 
 def test_missing_log_fails(tmp_path, capsys):
-    arguments = [str(tmp_path / "none.log"), "--config", str(config(tmp_path)),
+    arguments = [str(tmp_path / "none.log"), "--limits", *limits(tmp_path),
                  "--pending", str(write(tmp_path, "pending", PENDING)), "--prefix", "sitka:spec:"]
     assert rows.main(arguments) == 1
     assert "file not found" in capsys.readouterr().err
