@@ -106,7 +106,11 @@ event-rate: layout
 	-signoff sim benches/extra.toml events --corner tt --at period=$(EVENT_PERIODS) --at sign=-1,1 --at range=0,1
 
 # drawn CSA core; the GDS stays in build/
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes preprocessed modules under a fixed name in
+# the temporary folder, so each run gets its own folder, or layouts built side
+# by side (the planted faults) remove each other's files.
+KLAYOUT = mkdir -p $(CURDIR)/build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	@mkdir -p build/gds

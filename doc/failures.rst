@@ -542,3 +542,14 @@ simulations running beside it, so the two times do not compare exactly. The
 rest is not fixed. Hold and recovery could read their two
 figures from one set of transients, and the tau bench could start its
 samples from a point that needs no stepping.
+
+22 Fault builds removing each other's PCell files
+================================================
+
+In the clean-clone CI run of b46e9b0 the build of the unit-MIM fault stopped
+in the kit's PCell library with ``/tmp/via_stack_code_pre.py`` not found.
+The library writes each preprocessed PCell module under a fixed name in the
+temporary folder and removes it after loading, and the three fault builds
+run ``make layout`` side by side, so one build removed the file that another
+was loading. Every KLayout run of the Makefile now gets its own temporary
+folder under build/tmp.
