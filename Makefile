@@ -42,7 +42,7 @@ channel: python-packages layout
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner tt
 
-test: python-packages
+test: plot-packages
 	python3 -m pytest -q tests
 
 # whole sign-off; OPEN passes while every miss is listed in signoff/pending

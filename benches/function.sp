@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames = false
 save v(out)
 destroy all
-tran 20n 866u 0 0.5u
+tran 20n 866u 0 2u
 wrdata function.dat v(out)
 .endc
 .end

@@ -43,13 +43,13 @@ save v(out)
 alterparam charge = 375e-15
 reset
 destroy all
-tran 20n 262u 0 1u
+tran 20n 262u 0 2u
 wrdata gain_pos.dat v(out)
 
 alterparam charge = -375e-15
 reset
 destroy all
-tran 20n 262u 0 1u
+tran 20n 262u 0 2u
 wrdata gain_neg.dat v(out)
 .endc
 .end

@@ -72,9 +72,9 @@ foreach p 1 0
         reset
         destroy all
         if $p > 0
-          tran 20n 264.5u 0 1u
+          tran 20n 264.5u 0 2u
         else
-          tran 20n 14.5u 0 1u
+          tran 20n 14.5u 0 2u
         end
         wrdata hold_{$start}_{$range_name}_{$f}_leak{$leak}.dat v(out)
       end

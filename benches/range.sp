@@ -44,13 +44,13 @@ save v(out)
 alterparam start_range = 0
 reset
 destroy all
-tran 50n 582u 0 0.5u
+tran 50n 582u 0 2u
 wrdata range_to_low.dat v(out)
 
 alterparam start_range = 1
 reset
 destroy all
-tran 50n 582u 0 0.5u
+tran 50n 582u 0 2u
 wrdata range_to_high.dat v(out)
 .endc
 .end

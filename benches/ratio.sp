@@ -58,7 +58,7 @@ foreach r 0 1
     end
     reset
     destroy all
-    tran 20n 262u 0 1u
+    tran 20n 262u 0 2u
     wrdata ratio_{$range_name}_{$sign}.dat v(out)
   end
 end

@@ -72,9 +72,9 @@ foreach p 1 0
         reset
         destroy all
         if $p > 0
-          tran 50n 461u 0 0.5u
+          tran 50n 461u 0 2u
         else
-          tran 50n 211u 0 0.5u
+          tran 50n 211u 0 2u
         end
         wrdata recovery_{$start}_{$range_name}_{$f}_leak{$leak}.dat v(out)
       end

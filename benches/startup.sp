@@ -82,7 +82,7 @@ foreach r 0 1
 * power-up from the operating point with every source at 0 V
   alterparam up = 0
   reset
-  tran 0.1u 600u 0 0.5u
+  tran 0.1u 600u 0 2u
   let line_out = 0*v(out) + {$op_plot}.ref_out
   let line_vgate = 0*v(out) + {$op_plot}.ref_vgate
   let line_bn = 0*v(out) + {$op_plot}.ref_bn
