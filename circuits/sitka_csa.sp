@@ -44,13 +44,10 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * restorer passes almost no current during an event and cannot undo the
 * bootstrap. Its gate VRES follows the side node too, so it stays current
 * limited when the gate rises above what TRACK can reach at 3.0 V.
-* An idle unit's restorer has its source at VSS, and its gate floats on a
-* subthreshold sink of about a quarter of a restorer's current, so its upper
-* leg adds little noise gain. CLAMP holds the idle gate at VSS during RESET.
-* Every unit has its own gate node and switches, so the units match. Unit 0
-* ties OFF, CLAMP and FLOAT to VSS.
+* An idle unit's gate is held at VSS. Every unit has its own gate node and
+* switches, so the units match. Unit 0 ties OFF to VSS.
 
-.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB RST OFF CLAMP FLOAT VDD VSS
+.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
 xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF left for the extracted parasitics
 xel    IN   SIDE gate VSS sitka_csa_element
 
@@ -67,9 +64,8 @@ xsd    gate RST  gate  VDD sg13_hv_pmos w=0.5u l=0.4u ng=1  $ half of xsr1, take
 xsr2   rx   OFF  VGATE VDD sg13_hv_pmos w=0.5u l=2u ng=1    $ long, so nine idle units leave VGATE unloaded in RESET
 xrx    rx   OFF  VSS   VSS sg13_hv_nmos w=0.3u l=2u ng=1    $ holds rx of an idle unit, so no node floats
 
-* idle gate, clamped in RESET and held off by a weak sink
-xoff   gate CLAMP VSS  VSS sg13_hv_nmos w=1u l=2u ng=1      $ long, leaks well under 1 pA when open
-xpr    gate FLOAT VSS  VSS sg13_hv_nmos w=0.3u l=10u ng=1   $ a copy of the xfd diode, some GOhm, outweighs xsr1's leakage at ff_cold
+* idle element held off, the restorer's tens of pA go to VSS
+xoff   gate OFF  VSS   VSS sg13_hv_nmos w=1u l=2u ng=1      $ long, leaks well under 1 pA when open
 .ends sitka_csa_unit
 
 * ------------------------------------------------------------------------------
@@ -112,36 +108,17 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 * output compensation
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
-* restorer source of the switched units, at VSS in the high range
-xts    trackb lrb  TRACK VDD sg13_hv_pmos w=0.3u l=1u   ng=1    $ carries nine restorers' tens of pA
-xth    trackb lrb  VSS   VSS sg13_hv_nmos w=0.3u l=2u   ng=1
-
-* idle-gate clamp, rst passed in the high range and held low in the low range
-* A NOR of rstb and lr left its stack node on leakage in the low range, and
-* the RESET-high point at ss_hot then had no Newton solution.
-xkn    clamp lrb   rst   VSS sg13_hv_nmos w=1u   l=0.45u ng=1
-xkp    clamp lr    rst   VDD sg13_hv_pmos w=2u   l=0.4u  ng=1
-xkl    clamp lr    VSS   VSS sg13_hv_nmos w=1u   l=0.45u ng=1
-
-* idle-gate sink bias, a restorer copy into four copies of xpr, off in the low range
-xfp    float VRES  TRACK VDD sg13_hv_pmos w=0.3u l=10u  ng=1
-xfd1   float float VSS   VSS sg13_hv_nmos w=0.3u l=10u  ng=1    $ four copies of xpr, so each xpr sinks a quarter of xfp
-xfd2   float float VSS   VSS sg13_hv_nmos w=0.3u l=10u  ng=1
-xfd3   float float VSS   VSS sg13_hv_nmos w=0.3u l=10u  ng=1
-xfd4   float float VSS   VSS sg13_hv_nmos w=0.3u l=10u  ng=1
-xfl    float lr    VSS   VSS sg13_hv_nmos w=0.3u l=2u   ng=1
-
 * feedback array, unit 0 always in the loop
-xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VSS VSS VDD VSS sitka_csa_unit
-xu1    IN side gate1 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu2    IN side gate2 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu3    IN side gate3 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu4    IN side gate4 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu5    IN side gate5 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu6    IN side gate6 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu7    IN side gate7 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu8    IN side gate8 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
-xu9    IN side gate9 VREF VGATE trackb VRES rstb rst lrb clamp float VDD VSS sitka_csa_unit
+xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
+xu1    IN side gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu2    IN side gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu3    IN side gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu4    IN side gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu5    IN side gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu6    IN side gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu7    IN side gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu8    IN side gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu9    IN side gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz

@@ -276,8 +276,53 @@ listed below, with unit 0 tying OFF, CLAMP and FLOAT to VSS.
     xfd    float float VSS   VSS sg13_hv_nmos w=1.2u l=10u  ng=4
     xfl    float lr    VSS   VSS sg13_hv_nmos w=0.3u l=2u   ng=1
 
-Status: open as ``idle_gate_float`` and ``enc_high_schematic``, with attempt
-3 as the change to draw.
+Attempt 3 was then drawn and run through the whole sign-off with the CSA
+extracted (``bash .ci/run`` in a clean clone of b062042, stopped in the tau
+mismatch samples). Two changes were needed before its operating points
+converged. The NOR's stack node sat between two PMOS that are off or at zero
+gate drive in the low range, so its level came from leakage (0.25 to 0.97 V
+over the corners), and each unit's cut restorer source had a generated name
+in the extracted netlist, so it could not be hinted. With both, the
+RESET-high, low-range point at ss_hot had no Newton, gmin or source-stepping
+solution. The clamp became a transmission gate passing rst in the high
+range, and the nine restorers shared one source line switched at the array
+level, with hints for both. All four states then converged by Newton at the
+five corners (``signoff sim benches/extra.toml opdump --at ns_reset=0,1 --at
+ns_low=0,1``).
+
+The figures of the drawn attempt 3 are listed below against the CSA as
+built, both with the CSA extracted. The as-built figures are those of the
+README's sign-off run.
+
+====================================  ==================  ======================
+Row                                   As built            Attempt 3
+====================================  ==================  ======================
+enc_high (e)                          534 tt, 645 ss_hot  472.5 tt, 552.5 ss_hot
+gain_high at tt (mV/fC)               0.994               0.987
+ratio, worst corner                   9.770 (ff_hot)      9.690 (ff_hot), miss
+gate_error_reset, worst (mV)          -0.85 (ff_hot)      -2.80 (ss_hot), miss
+hold, worst (%)                       88.08 (ff_cold)     88.38 (ff_cold), miss
+recovery, worst (%FS)                 0.91 (ss_cold)      0.90 (ss_cold)
+====================================  ==================  ======================
+
+The low-range gain stayed at 0.1014 mV/fC at tt, so the gain was lost in the
+high range alone. The switch row had grown by the new devices placed ahead of
+the range switches, which lengthens the side and FOUT rails side by side, and
+side sits at IN in the high range only. That is the likely cause, but it was
+not checked. The gate error 100 µs after RESET missed in the high range at
+both ss corners (-2.52 mV at ss_cold), and its cause was not looked into.
+The worst finding is the RESET-low, high-range operating point under
+mismatch. Seven of the 20 tau samples (1, 3, 9, 10, 11, 14 and 19) needed
+gmin stepping, and in samples 3 and 14 gmin and source stepping both failed
+and ngspice fell back to its transient operating point. A hint on the sink
+bias node and a tighter abstol did not give sample 3 a Newton solution. The
+nine floating gates and their bias node each hang on a few pA, so a mismatch
+sample likely shifts the balance of those currents enough to lose Newton.
+
+Status: attempt 3 is not in the product, and the CSA is drawn with the idle
+gates held at VSS. ``idle_gate_float`` and ``enc_high_schematic`` stay on
+``signoff/pending`` after three recorded attempts. The best ENC figures are
+those of the drawn attempt 3 above.
 
 12 Replica boost edge stops the time step
 =========================================
@@ -544,7 +589,7 @@ figures from one set of transients, and the tau bench could start its
 samples from a point that needs no stepping.
 
 22 Fault builds removing each other's PCell files
-================================================
+=================================================
 
 In the clean-clone CI run of b46e9b0 the build of the unit-MIM fault stopped
 in the kit's PCell library with ``/tmp/via_stack_code_pre.py`` not found.

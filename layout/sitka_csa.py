@@ -457,14 +457,6 @@ def switches_logic():
         ('xsln', 20.0, 0.45, 2, 'side', 'lr',       'FOUT', 'VSS'),
         ('xshn', 10.0, 0.45, 2, 'side', 'lrb',      'IN',   'VSS'),
         ('xsrn',  1.0, 0.45, 1, 'IN',   'rst',      'FOUT', 'VSS'),
-        ('xth',   0.3, 2.0,  1, 'trackb', 'lrb',    'VSS',  'VSS'),
-        ('xkn',   1.0, 0.45, 1, 'clamp', 'lrb',     'rst',  'VSS'),
-        ('xkl',   1.0, 0.45, 1, 'clamp', 'lr',      'VSS',  'VSS'),
-        ('xfd1',  0.3, 10.0, 1, 'float', 'float',   'VSS',  'VSS'),
-        ('xfd2',  0.3, 10.0, 1, 'float', 'float',   'VSS',  'VSS'),
-        ('xfd3',  0.3, 10.0, 1, 'float', 'float',   'VSS',  'VSS'),
-        ('xfd4',  0.3, 10.0, 1, 'float', 'float',   'VSS',  'VSS'),
-        ('xfl',   0.3, 2.0,  1, 'float', 'lr',      'VSS',  'VSS'),
     ]
     pmos = [
         ('xrp1',  2.0, 0.4,  1, 'rstb', 'RESET',    'VDD',  'VDD'),
@@ -472,9 +464,6 @@ def switches_logic():
         ('xlp1',  2.0, 0.4,  1, 'lrb',  'LOWRANGE', 'VDD',  'VDD'),
         ('xlp2',  2.0, 0.4,  1, 'lr',   'lrb',      'VDD',  'VDD'),
         ('xslp', 40.0, 0.4,  4, 'side', 'lrb',      'FOUT', 'VDD'),
-        ('xts',   0.3, 1.0,  1, 'trackb', 'lrb',    'TRACK', 'VDD'),
-        ('xkp',   2.0, 0.4,  1, 'clamp', 'lr',      'rst',  'VDD'),
-        ('xfp',   0.3, 10.0, 1, 'float', 'VRES',    'TRACK', 'VDD'),
     ]
     return Row(arrange(with_taps(section('n', nmos), 'p', 'VSS') + with_taps(section('p', pmos), 'n', 'VDD'), 0.0))
 
@@ -493,16 +482,15 @@ UNIT_DEVICES = [  # name  kind  w    l     ng  d       g       s        b
     ('xsd',  'p', 0.5, 0.4,  1, 'gate', 'RST',   'gate',  'VDD'),
     ('xsr2', 'p', 0.5, 2.0,  1, 'rx',   'OFF',   'VGATE', 'VDD'),
     ('xrx',  'n', 0.3, 2.0,  1, 'rx',   'OFF',   'VSS',   'VSS'),
-    ('xoff', 'n', 1.0, 2.0,  1, 'gate', 'CLAMP', 'VSS',   'VSS'),
-    ('xpr',  'n', 0.3, 10.0, 1, 'gate', 'FLOAT', 'VSS',   'VSS'),
+    ('xoff', 'n', 1.0, 2.0,  1, 'gate', 'OFF',   'VSS',   'VSS'),
 ]
-UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'CLAMP', 'FLOAT', 'VDD', 'VSS')
+UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
 
 
 def unit_array():
     sizes = dict(cf=25.35, c1=18.1, c2=16.2, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
-    ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VSS', 'VSS', 'VDD', 'VSS')}
+    ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
 
     def mims(x0, nets=None):
         n = nets or {}
@@ -518,7 +506,7 @@ def unit_array():
                 caps += mims(x0)
                 continue
             unit = units[column - 1]
-            outer = ports.get(unit, ('IN', 'side', f'gate{unit}', 'VREF', 'VGATE', 'trackb', 'VRES', 'rstb', 'rst', 'lrb', 'clamp', 'float', 'VDD', 'VSS'))
+            outer = ports.get(unit, ('IN', 'side', f'gate{unit}', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
             nets = dict(zip(UNIT_PORTS, outer))
             local = lambda net: nets.get(net, f'u{unit}.{net}')
             own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'gate', 'VREF')})

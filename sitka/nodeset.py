@@ -33,12 +33,8 @@ RESET_LOW = ["xbias.rstb", "xcsa.rstb", "xbias.rdb", "xbias.boostb"]
 LOW_HIGH = ["xcsa.lr"]
 LOW_LOW = ["xcsa.lrb"]
 
-# idle-gate clamp, high only in RESET in the high range
-CLAMP = "xcsa.clamp"
-
-# nodes of the nine switched units and their restorer source, at VSS in the
-# high range
-IDLE = re.compile(r"xcsa\.(gate[1-9]|trackb)$")
+# nodes of the nine switched units, held at VSS in the high range
+IDLE = re.compile(r"xcsa\.gate[1-9]$")
 
 CORE = "xchan.xcore."
 
@@ -48,7 +44,7 @@ CORE = "xchan.xcore."
 # The units' inner nodes take generated names in the extracted netlist.
 CSA = CORE + "xcsa."
 CSA_NETS = {"fold1", "fold2", "lr", "lrb", "rst", "rstb", "side", "tail", "top1", "top2",
-            "mirror", "trackb", "clamp", *(f"gate{unit}" for unit in range(10))}
+            "mirror", *(f"gate{unit}" for unit in range(10))}
 LINE = re.compile(r"^([A-Za-z_][\w.#\[\]]*) = (\S+)$")
 
 
@@ -94,8 +90,6 @@ def hint(name, volts):
         return "{ns_low*vdd}"
     if local in LOW_LOW:
         return "{(1-ns_low)*vdd}"
-    if local == CLAMP:
-        return "{ns_reset*(1-ns_low)*vdd}"
     if local == "xbias.bpg":              # boost PMOS gate, at VDD when off
         return f"{{ns_reset > 0.5 ? vdd-{SOURCE_VDD - volts:.3f} : vdd}}"
     if local == "xbias.bng":              # boost NMOS gate, at VSS when off

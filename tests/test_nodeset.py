@@ -40,16 +40,6 @@ def test_reset_and_range_logic_follow_the_state(written):
 def test_idle_units_sit_at_vss_in_the_high_range(written):
     assert written["xchan.xcore.xcsa.gate3"] == "{ns_low*(vdd-0.430)}"
     assert written["xchan.xcore.xcsa.gate0"] == "{vdd-0.430}"
-    assert written["xchan.xcore.xcsa.trackb"] == "{ns_low*(vdd-0.430)}"
-
-
-def test_idle_gate_clamp_follows_reset_and_range(written):
-    assert written["xchan.xcore.xcsa.clamp"] == "{ns_reset*(1-ns_low)*vdd}"
-
-
-def test_the_idle_sink_bias_is_left_to_newton(written):
-    # its level in the high range is not in the low-range listing
-    assert "xchan.xcore.xcsa.float" not in written
 
 
 def test_inside_the_csa_only_its_own_level_is_hinted(written):
