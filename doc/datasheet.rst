@@ -490,7 +490,10 @@ peers built for detectors of 90 pF and more.
 share at ff_cold and at one crossing, the headroom rows on the extracted CSA (a limitation of the sign-off tool,
 met on the schematic), the midway share of the wire-plane model, the
 schematic's high-range ENC above 650 e at ss_hot, and the idle gates that are
-held at VSS rather than floated. A schematic that floats them through a
-biased subthreshold NMOS (doc/failures.rst section 11) gives 570.7 e at ss_hot
-and meets every row run on it (schematic, ``signoff sim --schematic`` runs at
-commit 2ea669a), but it is not drawn yet.
+held at VSS rather than floated. Floating them through a biased subthreshold
+NMOS (doc/failures.rst section 11) gave 552.5 e at ss_hot drawn and
+extracted (``bash .ci/run`` in a clean clone of commit b062042, stopped in
+the tau mismatch samples), but it missed the range ratio (9.690 at ff_hot)
+and the gate error after RESET (-2.80 mV at ss_hot), and 7 of 20 mismatch
+samples lost the Newton operating point. Both items stay open after three
+recorded attempts.

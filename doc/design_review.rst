@@ -176,8 +176,8 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
      - Row enc_high; doc/noise_table.rst.
    * - R8
      - Idle gates clamped to VSS load IN with the upper legs.
-     - xshn widened. Floating idle gates were built and withdrawn, failures section 11; its third attempt (a biased subthreshold NMOS per idle gate) meets every row run on the schematic and is not drawn yet.
-     - Row enc_high; pending idle_gate_float.
+     - xshn widened. Floating idle gates were tried three times and withdrawn, failures section 11; the third attempt (a biased subthreshold NMOS per idle gate), drawn and extracted, gave 552.5 e at ss_hot but missed ratio and gate_error_reset and lost the operating point of 7 of 20 mismatch samples.
+     - Row enc_high; pending idle_gate_float and enc_high_schematic.
    * - R9
      - Drawing adds capacitance at IN.
      - Metal 2 to 4 kept out from under the MIM plates; IN, side and FOUT guarded.

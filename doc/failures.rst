@@ -276,19 +276,20 @@ listed below, with unit 0 tying OFF, CLAMP and FLOAT to VSS.
     xfd    float float VSS   VSS sg13_hv_nmos w=1.2u l=10u  ng=4
     xfl    float lr    VSS   VSS sg13_hv_nmos w=0.3u l=2u   ng=1
 
-Attempt 3 was then drawn and run through the whole sign-off with the CSA
-extracted (``bash .ci/run`` in a clean clone of b062042, stopped in the tau
-mismatch samples). Two changes were needed before its operating points
-converged. The NOR's stack node sat between two PMOS that are off or at zero
-gate drive in the low range, so its level came from leakage (0.25 to 0.97 V
-over the corners), and each unit's cut restorer source had a generated name
-in the extracted netlist, so it could not be hinted. With both, the
+Attempt 3 was then drawn. In a first drawing, as built on the schematic, the
 RESET-high, low-range point at ss_hot had no Newton, gmin or source-stepping
-solution. The clamp became a transmission gate passing rst in the high
-range, and the nine restorers shared one source line switched at the array
+solution with the CSA extracted (``signoff run signoff/sitka.toml`` of the
+working tree before commit b062042, stopped before its end). Two nodes had
+no usable start. The NOR's stack node sat between two PMOS that are off or at
+zero gate drive in the low range, so its level came from leakage (0.25 to
+0.97 V over the corners), and each unit's cut restorer source had a
+generated name in the extracted netlist, so it could not be hinted. In
+commit b062042 the clamp is a transmission gate passing rst in the high
+range, and the nine restorers share one source line switched at the array
 level, with hints for both. All four states then converged by Newton at the
 five corners (``signoff sim benches/extra.toml opdump --at ns_reset=0,1 --at
-ns_low=0,1``).
+ns_low=0,1``), and b062042 ran through ``bash .ci/run`` in a clean clone,
+which was stopped in the tau mismatch samples.
 
 The figures of the drawn attempt 3 are listed below against the CSA as
 built, both with the CSA extracted. The as-built figures are those of the
@@ -530,6 +531,15 @@ at 2.25 V, and the post script refused it. The ratio bench therefore keeps
 its RESET start. The cause of the earlier failure was not found, so the rows
 are the guard.
 
+The RESET-low start was tried once more for the ratio bench, to save its 60
+µs of RESET and 200 µs of settling in each of its 100 transients (``signoff
+sim signoff/sitka.toml ratio --corner tt`` with the circuits of commit
+7cffe91, extracted CSA). At the five corners the ratio came out between
+9.774 and 9.810, as from the RESET start. Two of the 20 samples again had no
+usable point. In sample 1 OUT sat at 2.26 V in the high range, and the post
+script refused it (the run's summary named only that sample), so the ratio
+bench keeps its RESET start.
+
 20 Midway share of the wire-plane model
 =======================================
 
@@ -581,12 +591,49 @@ two start late in the run and end it.
 The model's independent block decks now run side by side. A ``signoff sim
 signoff/sitka.toml model --corner tt`` call then took 134 s, extraction
 included, where the bench alone had taken about 205 s at tt in the run of
-a600483. The faults took 311 s in the
-d4c107d run against 563 s in the run of a600483, which had schematic
-simulations running beside it, so the two times do not compare exactly. The
-rest is not fixed. Hold and recovery could read their two
-figures from one set of transients, and the tau bench could start its
-samples from a point that needs no stepping.
+a600483.
+
+Most of a transient bench's cost sits in the RESET start. Of the 615 to 730
+time points of a ratio run, about 365 fall within 5 µs of RESET's fall,
+mostly at steps under 1 ns, where RESET's edge and, 2.7 µs later, the
+replica boost's turn-off switch (ratio deck at tt, extracted CSA). The 200
+µs of settling before the charge took about 220 points at the 1 µs step
+limit. Three changes were tried.
+
+- The long transients (hold, recovery, ratio, gain, range, startup and
+  function) now take steps of up to 2 µs where they took 0.5 or 1 µs. In
+  one RESET start and one RESET-low start of the recovery bench at tt the
+  points fell from 1393 to 749 and from 534 to 225. The held share moved by
+  0.04 % and the residual by 0.002 %FS (the first drawing of section 11's
+  attempt 3, extracted). Over the whole sign-off the README's figures moved
+  by at most one unit in their last digit, except the held share at ff_cold
+  (88.15 % against 88.08 %) and the worst test-pulse error (3.34 % against
+  3.37 %).
+- A looser ``trtol`` cuts the kick's points. The first ratio run at tt took
+  615, 522 and 481 points at trtol 1, 2 and 3, and at trtol 4 it stopped
+  with a time step too small after RESET fell. With so little margin,
+  trtol stays at 1.
+- Starting the ratio bench from the RESET-low point would save the kick and
+  the settling in all its 100 transients, but two mismatch samples then had
+  no usable point (section 19).
+
+The sign-off starts the benches in the order of their rows, so the locked
+rows' benches come first and the configuration's own rows follow. The tau
+rows now lead the configuration's rows, so the tau samples that need gmin
+stepping start before the gate, range and headroom benches.
+
+``bash .ci/run`` in a clean clone of 7cffe91, with nothing else running, was
+green but took 2904 s: 2373 s for the channel's rows and 486 s for its
+faults. The rows' run folders add up to about 18500 s of ngspice time, where
+the d4c107d run had about 14400 s, and the 25 ratio runs took about 120 s
+each against about 90 s although their steps are now longer, so the machine
+ran slower than on that day and the two wall times do not compare. Hold
+(about 570 s a corner, 16 RESET starts of about 26 s each), ratio (2970 s
+over its 25 runs) and recovery (1700 s) remain the largest. The CI time
+stays over the 30 minutes. Cutting it further needs fewer RESET starts, for
+example hold and recovery read from one set of transients. Each figure is
+named after the bench that prints it, and the locked rows read hold.held_pct
+and recovery.residual_pct, so the two benches cannot be merged.
 
 22 Fault builds removing each other's PCell files
 =================================================

@@ -84,18 +84,17 @@ tracking copies).
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
 The table below is copied from one run of `bash .ci/run` with HOME empty in
-a clean clone of commit d4c107d (2026-12-23, CI wall time 2319 s on 8 cores,
-of which 1981 s for the channel's rows and 311 s for its planted faults).
-Those rows are about 14400 s of single-thread ngspice work, so on 8 cores
-the run stays above the 30 minutes it was meant to keep to. An earlier run of
-a600483, with the same circuits and benches, gave the same figures in every
-row. The run ended `SIGNOFF PASS csa: 5 passed; not applicable: lock, lef,
-rebuilt, goals` and `SIGNOFF OPEN sitka (not signed off): 1 passed; open:
-spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
-goals`. signoff/csa.toml had zero DRC errors, an LVS match and the gain row
-met at every corner on the extracted CSA. Every row of signoff/sitka.toml ran
-with the CSA extracted and the bias, injector and buffer cells from their
-schematics. Rows that miss, with the reason, are listed in `signoff/pending`.
+a clean clone of commit 7cffe91 (2026-12-24, CI wall time 2904 s on 8 cores,
+of which 2373 s for the channel's rows and 486 s for its planted faults).
+The run stays above the 30 minutes it was meant to keep to (doc/failures.rst
+section 21). The run ended `SIGNOFF PASS csa: 6 passed; not applicable: lef,
+rebuilt, goals` and `SIGNOFF OPEN sitka (not signed off): 2 passed; open:
+spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+signoff/csa.toml had zero DRC errors, an LVS match, its layout fault caught
+and the gain row met at every corner on the extracted CSA. Every row of
+signoff/sitka.toml ran with the CSA extracted and the bias, injector and
+buffer cells from their schematics. Rows that miss, with the reason, are
+listed in `signoff/pending`.
 
 | Row | Limit | tt | Worst over the five corners | Source |
 |---|---|---|---|---|
@@ -105,13 +104,13 @@ schematics. Rows that miss, with the reason, are listed in `signoff/pending`.
 | High-range INL (%FS) | at most 1 | 0.51 | 0.53 (ff_cold) | extracted |
 | Low-range INL (%FS) | at most 1 | 0.34 | 0.49 (ff_cold) | extracted |
 | Recovery residual (%FS) | at most 1 | 0.33 | 0.91 (ss_cold) | extracted |
-| Held share after 2 µs (%) | at least 90 | 92.15 | 88.08 (ff_cold), missed | extracted |
+| Held share after 2 µs (%) | at least 90 | 92.14 | 88.15 (ff_cold), missed | extracted |
 | CSA phase margin, high range (deg) | at least 55 | 91.6 | 89.8 (ff_cold) | extracted |
 | CSA phase margin, low range (deg) | at least 55 | 77.4 | 75.7 (ss_cold) | extracted |
 | Buffer phase margin (deg) | at least 55 | 68.2 | 63.8 (ff_cold) | extracted channel |
-| Start-up settling (µs) | at most 500 | 112.5 | 124.1 (ss_hot) | extracted |
+| Start-up settling (µs) | at most 500 | 112.4 | 124.1 (ss_hot) | extracted |
 | Power (mW) | at most 7 | 3.07 | tt only | extracted channel |
-| Test-pulse step error (%) | at most 5 | 1.82 | 3.37 (ss_cold) | extracted |
+| Test-pulse step error (%) | at most 5 | 1.82 | 3.34 (ss_cold) | extracted |
 | Range-change residual (%FS) | at most 1 | 0.17 | 0.38 (ss_hot) | extracted |
 | Gate error at the RESET-low point (mV) | ±2 | -0.28 | -0.69 (ff_hot) | extracted |
 | Gate error 100 µs after RESET (mV) | ±2 | -0.68 | -0.85 (ff_hot) | extracted |
@@ -126,6 +125,9 @@ schematics. Rows that miss, with the reason, are listed in `signoff/pending`.
 On the schematics, with estimated wire loads, the high-range ENC is 558 e at
 tt and 673 e at ss_hot (doc/noise_table.rst), above the 650 e that the
 schematic was to leave for drawing; the drawn CSA adds less than estimated.
+Floating the idle gates of the high range lowers the ENC to 552.5 e at
+ss_hot, drawn and extracted, but all three recorded attempts broke other rows
+(doc/failures.rst section 11), so the idle gates stay held at VSS.
 The stretch rows printed as missed: range ratio within 1 % (9.795 worst over
 the samples) and ENC at most 500 e (645 e at ss_hot). The planted faults were
 all caught: the range-driver fault of the channel by the gain and the ratio
