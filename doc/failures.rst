@@ -293,7 +293,7 @@ which was stopped in the tau mismatch samples.
 
 The figures of the drawn attempt 3 are listed below against the CSA as
 built, both with the CSA extracted. The as-built figures are those of the
-README's sign-off run.
+``bash .ci/run`` sign-off of d4c107d.
 
 ====================================  ==================  ======================
 Row                                   As built            Attempt 3
