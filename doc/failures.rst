@@ -374,8 +374,9 @@ the same corner with every source at its level and RESET low. The bench now
 also judges VGATE, the bias lines and unit 0's gate within 1 % of their
 levels. KLU gives the same settling time as the sparse solver at tt (115.9
 against 116.1 µs) in a quarter of the time, so the deck uses it. The row is
-met at every corner (104.9 to 127.3 µs in the README's sign-off run,
-ss_cold and ss_hot the slowest, OUT in the high range the last to settle).
+met at every corner (103.4 to 124.1 µs in the ``bash .ci/run`` sign-off of
+8dfe7c9, extracted CSA, ss_cold and ss_hot the slowest, OUT in the high range
+the last to settle).
 
 16 Test-pulse steps too large in the low range
 ==============================================
