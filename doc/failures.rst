@@ -425,11 +425,12 @@ Reverted.
 
 Attempt 3: attempt 1 with the replica's rppd 2 % shorter (176.6 to
 173.1 µm), which brings the time constant back to its earlier value. Hold
-92.10, 92.93, 94.08, 88.06 and 90.86 % (tt, ss_cold, ss_hot, ff_cold,
-ff_hot), recovery 0.33, 0.91, 0.78, 0.35 and 0.23 %FS (the README's sign-off
-run). Kept.
+92.14, 92.96, 94.12, 88.15 and 90.86 % (tt, ss_cold, ss_hot, ff_cold,
+ff_hot), recovery 0.33, 0.91, 0.77, 0.38 and 0.24 %FS (``bash .ci/run``
+sign-off of 8dfe7c9, extracted CSA, with the 2 µs step limit of section 21).
+Kept.
 
-Status: hold stays on ``signoff/pending`` with 88.06 %. The full-scale
+Status: hold stays on ``signoff/pending`` with 88.15 %. The full-scale
 discharge current of the element, not its small-signal resistance, uses up
 the window: at ff_cold and 3.6 V the falling edge of a full-scale charge
 discharges 1.5 times faster than a small one, and at ss_cold and 3.0 V the
