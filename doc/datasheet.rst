@@ -156,34 +156,41 @@ Every figure below is a simulation in ngspice 45 on the IHP SG13G2 models.
 The test conditions are those of the benches: a 5 pF electrode driven
 through 50 Ω, whose junction draws 1 nA from IN at every corner and carries
 its shot noise, VREF from 100 Ω, and the 2 pF sample-and-hold load. The five
-corners are listed below. Passives follow the process (bcs with ss, wcs with
-ff).
+corners are listed below. The passives (rppd, rhigh and cap_cmim) take the
+kit's wcs corner with ss MOS and its bcs corner with ff MOS, so the slow
+corners carry the larger MIM and the higher resistance.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - MOS
+     - Passives
      - Supply
      - Temperature
    * - tt
      - tt
+     - typical
      - 3.3 V
      - 27 C
    * - ss_cold
      - ss
+     - wcs
      - 3.0 V
      - -40 C
    * - ss_hot
      - ss
+     - wcs
      - 3.0 V
      - 85 C
    * - ff_cold
      - ff
+     - bcs
      - 3.6 V
      - -40 C
    * - ff_hot
      - ff
+     - bcs
      - 3.6 V
      - 85 C
 
