@@ -2,27 +2,28 @@
 * ------------------------------------------------------------------------------
 * hold.sp: OUT waveforms after 10% and 100% charges, both signs and ranges
 * ------------------------------------------------------------------------------
-* Writes hold_START_RANGE_FRACTION_leakDIR.dat (time, OUT) to the run folder
-* for the post script python3 -m sitka.transient hold. START reset runs
-* begin with the 60 us RESET of the pin table and take the charge 200 us after
-* it. START op runs keep RESET low and begin from the DC operating point, so
-* they take the charge at 10 us.
+* Writes hold_op_RANGE_FRACTION_leakDIR.dat (time, OUT) to the run folder for
+* the post script python3 -m sitka.transient hold.
+*
+* Every run keeps RESET low and begins from the DC operating point, so the
+* charge comes at 10 us. A RESET start would spend 200 us settling for a
+* figure taken over 2 us. The gate after RESET is held to its target by the
+* gate bench's rows.
 
 .include common.inc
 .include ../circuits/sitka_channel.sp
 
-* The kick of RESET's fall and the replica boost's turn-off on IN stops the
-* default step control.
+* The runs kept the step control of the RESET starts that this bench had,
+* so their figures compare with the earlier sign-offs.
 .option trtol=1
 
 .param range       = 0
 .param fraction    = 1
-.param pulsed      = 1
 .param full_charge = {range > 0.5 ? 7.5p : 0.75p}
-.param charge_at   = {pulsed > 0.5 ? 260u : 10u}
+.param charge_at   = 10u
 
-* operating-point start: RESET high for the pulsed starts, low for the others
-.param ns_reset = {pulsed}
+* operating-point start: RESET low, the range of the run
+.param ns_reset = 0
 .param ns_low = {range}
 .include nodeset.inc
 
@@ -35,7 +36,7 @@ vq     eq 0 pwl(0 0 {charge_at} 0 {charge_at + 100n} {fraction*full_charge/5p})
 * controls
 vlr    lrs      0 {range*vdd}
 rlr    lrs      lowrange 1k
-vrst   rsts     0 pwl(0 {pulsed*vdd} 60u {pulsed*vdd} 60.01u 0)
+vrst   rsts     0 0
 rrst   rsts     reset 1k
 vtp    tp       0 0
 vvcal  vcal     0 1.35
@@ -45,39 +46,27 @@ set wr_singlescale
 set wr_vecnames = false
 save v(out)
 
-* both starts, both ranges, every sign of leakage and charge
-foreach p 1 0
-  alterparam pulsed = $p
-  if $p > 0
-    set start = reset
+* both ranges, every sign of leakage and charge
+foreach r 0 1
+  alterparam range = $r
+  if $r > 0
+    set range_name = low
   else
-    set start = op
+    set range_name = high
   end
-  foreach r 0 1
-    alterparam range = $r
-    if $r > 0
-      set range_name = low
+  foreach d 1 -1
+    alterparam leak_dir = $d
+    if $d > 0
+      set leak = out
     else
-      set range_name = high
+      set leak = in
     end
-    foreach d 1 -1
-      alterparam leak_dir = $d
-      if $d > 0
-        set leak = out
-      else
-        set leak = in
-      end
-      foreach f 0.1 -0.1 1 -1
-        alterparam fraction = $f
-        reset
-        destroy all
-        if $p > 0
-          tran 20n 264.5u 0 2u
-        else
-          tran 20n 14.5u 0 2u
-        end
-        wrdata hold_{$start}_{$range_name}_{$f}_leak{$leak}.dat v(out)
-      end
+    foreach f 0.1 -0.1 1 -1
+      alterparam fraction = $f
+      reset
+      destroy all
+      tran 20n 14.5u 0 2u
+      wrdata hold_op_{$range_name}_{$f}_leak{$leak}.dat v(out)
     end
   end
 end

@@ -4,6 +4,10 @@
 * ------------------------------------------------------------------------------
 * Writes ratio_RANGE_SIGN.dat (time, OUT) to the run folder for the post
 * script python3 -m sitka.transient ratio.
+*
+* The charge comes 30 us after RESET falls, while the leakage offset still
+* builds. The post script fits that drift from 10 us after the fall and
+* takes each step against the fit.
 
 .include common.inc
 .include ../circuits/sitka_channel.sp
@@ -25,8 +29,8 @@
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal sitka_channel
 
-* charge at 260 us, 200 us after RESET falls
-vq     eq 0 pwl(0 0 260u 0 260.1u {fraction*full_charge/5p})
+* charge at 90 us, 30 us after RESET falls
+vq     eq 0 pwl(0 0 90u 0 90.1u {fraction*full_charge/5p})
 
 * controls, RESET for the 60 us of the pin table
 vlr    lrs      0 {range*vdd}
@@ -58,7 +62,7 @@ foreach r 0 1
     end
     reset
     destroy all
-    tran 20n 262u 0 2u
+    tran 20n 92u 0 2u
     wrdata ratio_{$range_name}_{$sign}.dat v(out)
   end
 end

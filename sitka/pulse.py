@@ -5,6 +5,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from sitka import InputError, read_table
 
@@ -19,6 +20,11 @@ BASELINE_LEAD_S   = 100e-9
 PEAK_WINDOW_S     = 1.5e-6
 HOLD_DELAY_S      = 2e-6
 RECOVERY_DELAY_S  = 200e-6
+
+# baseline drift after RESET, fitted before an early charge
+DRIFT_POINTS_MIN  = 8
+DRIFT_RMS_MAX_V   = 50e-6
+DRIFT_TAU_RANGE_S = (3e-6, 3e-3)
 
 # ------------------------------------------------------------------------------
 # Waveform
@@ -55,8 +61,10 @@ class Waveform:
 
 def read_waveform(path):
     table = read_table(path, columns=2)
-    time, out = table[:, 0], table[:, 1]
+    return read_waveform_columns(path, table[:, 0], table[:, 1])
 
+
+def read_waveform_columns(path, time, out):
     if len(time) < 2:
         raise InputError(f"{path}: a waveform needs at least two points")
     if np.any(np.diff(time) <= 0):
@@ -110,6 +118,86 @@ def pulse(wave, charge_time, charge):
         )
 
     return found
+
+
+# ------------------------------------------------------------------------------
+# Response to one charge on a drifting baseline
+# ------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Drift:
+    settled: float
+    amplitude: float
+    tau: float
+    origin: float
+    rms: float
+
+    def at(self, time):
+        return self.settled + self.amplitude * np.exp(-(np.asarray(time) - self.origin) / self.tau)
+
+
+def exponential_terms(times, levels, origin, tau):
+    basis = np.column_stack((np.ones_like(times), np.exp(-(times - origin) / tau)))
+    terms, *_ = np.linalg.lstsq(basis, levels, rcond=None)
+    error = levels - basis @ terms
+    return terms, float(error @ error)
+
+
+def fit_drift(wave, start, stop):
+    """Exponential towards a settled level, fitted to OUT from start to stop."""
+    wave.covers(start, stop, "baseline fit")
+    inside = (wave.time >= start) & (wave.time <= stop)
+    times, levels = wave.time[inside], wave.out[inside]
+    if len(times) < DRIFT_POINTS_MIN:
+        raise InputError(
+            f"{wave.path}: {len(times)} points from {start:.6g} to {stop:.6g} s, "
+            f"the baseline fit needs {DRIFT_POINTS_MIN}"
+        )
+
+    # The settled level and amplitude are linear for a given time constant,
+    # so only the time constant is searched, on a log grid and then refined.
+    # A grid first keeps the search off a local minimum at either bound.
+    def error(log_tau):
+        return exponential_terms(times, levels, stop, np.exp(log_tau))[1]
+
+    grid = np.linspace(*np.log(DRIFT_TAU_RANGE_S), 80)
+    best = int(np.argmin([error(point) for point in grid]))
+    bounds = (grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)])
+    log_tau = minimize_scalar(error, bounds=bounds, method="bounded").x
+
+    tau = float(np.exp(log_tau))
+    (settled, amplitude), squares = exponential_terms(times, levels, stop, tau)
+    rms = float(np.sqrt(squares / len(times)))
+
+    # A baseline that one exponential does not follow (a kick still ringing,
+    # a charge inside the window) cannot be extrapolated under the pulse.
+    if rms > DRIFT_RMS_MAX_V:
+        raise InputError(
+            f"{wave.path}: baseline from {start:.6g} to {stop:.6g} s is {1e6 * rms:.4g} uV rms off "
+            f"its exponential fit, more than {1e6 * DRIFT_RMS_MAX_V:.4g} uV"
+        )
+
+    return Drift(float(settled), float(amplitude), tau, stop, rms)
+
+
+def drifting_pulse(wave, charge_time, charge, fit_start):
+    """Peak and step against the baseline's drift, extrapolated under the pulse."""
+    baseline_at(wave, charge_time)
+    drift = fit_drift(wave, fit_start, charge_time - BASELINE_LEAD_S)
+
+    times, levels = wave.window(charge_time, charge_time + PEAK_WINDOW_S, "peak window end")
+    baselines = drift.at(times)
+    index = int(np.argmax(np.abs(levels - baselines)))
+    found = Pulse(float(baselines[index]), float(times[index]), float(levels[index]))
+
+    if charge * found.step >= 0:
+        raise InputError(
+            f"{wave.path}: a charge of {charge:+.4g} C at {charge_time:.6g} s gave a step of "
+            f"{found.step:+.4g} V, but the channel is inverting"
+        )
+
+    return found, drift
 
 
 def settled_step(wave, charge_time):

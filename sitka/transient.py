@@ -23,6 +23,12 @@ from sitka import pulse as measure
 CHARGE_AFTER_RESET_S = 260e-6
 CHARGE_FROM_OP_S     = 10e-6
 
+# The ratio bench takes its charge while the leakage offset still builds,
+# and fits the drift from 10 us after RESET falls. The kick of the fall and
+# the boost's turn-off 2.7 us later have died out by then.
+CHARGE_EARLY_S    = 90e-6
+DRIFT_FIT_START_S = 70e-6
+
 # range bench: change at 120 us, RESET from 121 to 181 us
 CHARGE_AFTER_CHANGE_S = 381e-6
 
@@ -41,7 +47,6 @@ NOMINAL_GAIN_MV_PER_FC = {
 CALIBRATION_CAPACITANCE_F = 0.5e-12
 
 LEAKAGE = ("out", "in")
-STARTS  = ("reset", "op")
 
 # ------------------------------------------------------------------------------
 # Cases
@@ -78,7 +83,7 @@ def gain_cases():
 def ratio_cases(range_name):
     charge = 0.5 * FULL_SCALE_CHARGE_C[range_name]
     return [
-        Case(charge_name(sign), f"ratio_{range_name}_{charge_name(sign)}.dat", sign * charge, CHARGE_AFTER_RESET_S)
+        Case(charge_name(sign), f"ratio_{range_name}_{charge_name(sign)}.dat", sign * charge, CHARGE_EARLY_S)
         for sign in (1, -1)
     ]
 
@@ -92,33 +97,41 @@ def inl_cases(range_name):
 
 
 def hold_cases():
+    # RESET-low starts only, because the held share is taken over 2 us
     cases = []
-    for start in STARTS:
-        for range_name in FULL_SCALE_CHARGE_C:
-            for leakage in LEAKAGE:
-                for fraction in (0.1, -0.1, 1, -1):
-                    size = "small" if abs(fraction) < 1 else "full"
-                    cases.append(Case(
-                        f"{range_name}_{size}_{charge_name(fraction)}{case_suffix(leakage, start)}",
-                        f"hold_{start}_{range_name}_{fraction:g}_leak{leakage}.dat",
-                        fraction * FULL_SCALE_CHARGE_C[range_name],
-                        charge_time(start),
-                    ))
+    for range_name in FULL_SCALE_CHARGE_C:
+        for leakage in LEAKAGE:
+            for fraction in (0.1, -0.1, 1, -1):
+                size = "small" if abs(fraction) < 1 else "full"
+                cases.append(Case(
+                    f"{range_name}_{size}_{charge_name(fraction)}{case_suffix(leakage, 'op')}",
+                    f"hold_op_{range_name}_{fraction:g}_leak{leakage}.dat",
+                    fraction * FULL_SCALE_CHARGE_C[range_name],
+                    CHARGE_FROM_OP_S,
+                ))
     return cases
 
 
+# The RESET start that each range keeps, the one that binds at ss_cold and
+# ss_hot (benches/recovery.sp)
+RECOVERY_RESET_CASES = (("high", "out", -1), ("low", "out", -1))
+
+
+def recovery_case(start, range_name, leakage, fraction):
+    return Case(
+        f"{range_name}_{charge_name(fraction)}{case_suffix(leakage, start)}",
+        f"recovery_{start}_{range_name}_{fraction:g}_leak{leakage}.dat",
+        fraction * FULL_SCALE_CHARGE_C[range_name],
+        charge_time(start),
+    )
+
+
 def recovery_cases():
-    cases = []
-    for start in STARTS:
-        for range_name in FULL_SCALE_CHARGE_C:
-            for leakage in LEAKAGE:
-                for fraction in (1, -1):
-                    cases.append(Case(
-                        f"{range_name}_{charge_name(fraction)}{case_suffix(leakage, start)}",
-                        f"recovery_{start}_{range_name}_{fraction:g}_leak{leakage}.dat",
-                        fraction * FULL_SCALE_CHARGE_C[range_name],
-                        charge_time(start),
-                    ))
+    cases = [recovery_case("reset", *case) for case in RECOVERY_RESET_CASES]
+    for range_name in FULL_SCALE_CHARGE_C:
+        for leakage in LEAKAGE:
+            for fraction in (1, -1):
+                cases.append(recovery_case("op", range_name, leakage, fraction))
     return cases
 
 
@@ -180,13 +193,14 @@ def gain(folder):
     }
 
 
+def drifting_step(folder, case):
+    found, _ = measure.drifting_pulse(load(folder, case), case.time, case.charge, DRIFT_FIT_START_S)
+    return found.step
+
+
 def range_gain(folder, range_name):
     positive, negative = ratio_cases(range_name)
-    return measure.gain_mv_per_fc(
-        case_pulse(folder, positive)[1].step,
-        case_pulse(folder, negative)[1].step,
-        positive.charge,
-    )
+    return measure.gain_mv_per_fc(drifting_step(folder, positive), drifting_step(folder, negative), positive.charge)
 
 
 def ratio(folder):

@@ -14,6 +14,7 @@ from sitka import transient
 
 AFTER_RESET = 260e-6
 FROM_OP     = 10e-6
+EARLY       = 90e-6
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -69,20 +70,23 @@ def test_case_charges_and_times():
         ("gain_neg.dat", -375e-15, AFTER_RESET),
     ]
     assert [case.charge for case in transient.ratio_cases("low")] == [3.75e-12, -3.75e-12]
-    assert {case.time for case in transient.ratio_cases("high")} == {AFTER_RESET}
+    assert {case.time for case in transient.ratio_cases("high")} == {EARLY}
     assert {case.time for case in transient.inl_cases("low")} == {FROM_OP}
 
     hold = {case.file: case for case in transient.hold_cases()}
-    assert len(hold) == 32
-    assert hold["hold_reset_high_0.1_leakout.dat"].charge == pytest.approx(75e-15)
-    assert hold["hold_reset_low_-1_leakin.dat"].charge == pytest.approx(-7.5e-12)
-    assert hold["hold_reset_low_-1_leakin.dat"].name == "low_full_neg_leakin"
-    assert hold["hold_op_high_1_leakout.dat"].time == FROM_OP
+    assert len(hold) == 16
+    assert {case.time for case in hold.values()} == {FROM_OP}
+    assert hold["hold_op_high_0.1_leakout.dat"].charge == pytest.approx(75e-15)
+    assert hold["hold_op_low_-1_leakin.dat"].charge == pytest.approx(-7.5e-12)
+    assert hold["hold_op_low_-1_leakin.dat"].name == "low_full_neg_leakin_resetlow"
     assert hold["hold_op_high_1_leakout.dat"].name == "high_full_pos_resetlow"
 
     recovery = {case.file: case for case in transient.recovery_cases()}
-    assert len(recovery) == 16
-    assert recovery["recovery_reset_high_-1_leakin.dat"].name == "high_neg_leakin"
+    assert len(recovery) == 10
+    assert recovery["recovery_reset_high_-1_leakout.dat"].name == "high_neg"
+    assert recovery["recovery_reset_high_-1_leakout.dat"].time == AFTER_RESET
+    assert recovery["recovery_reset_low_-1_leakout.dat"].charge == pytest.approx(-7.5e-12)
+    assert sum(case.time == AFTER_RESET for case in recovery.values()) == 2
     assert recovery["recovery_op_low_1_leakout.dat"].time == FROM_OP
 
 
@@ -183,14 +187,14 @@ def test_hold_of_one_time_constant(tmp_path, capsys):
     write_cases(tmp_path, transient.hold_cases(), 1e12)
     status, figures, _ = run_main(tmp_path, capsys, "hold")
     assert status == 0
-    assert len(figures) == 33
+    assert len(figures) == 17
     assert figures["held_pct"] == pytest.approx(waveforms.held_pct(), rel=1e-6)
     assert figures["held_low_small_neg_leakin_resetlow_pct"] == pytest.approx(waveforms.held_pct(), rel=1e-6)
 
 
 @pytest.mark.parametrize("fast, faster", [
-    ("high_small_pos", "low_full_neg_leakin_resetlow"),
-    ("low_full_neg_leakin_resetlow", "high_small_pos"),
+    ("high_small_pos_resetlow", "low_full_neg_leakin_resetlow"),
+    ("low_full_neg_leakin_resetlow", "high_small_pos_resetlow"),
 ])
 def test_hold_picks_the_lowest_in_both_orders(tmp_path, capsys, fast, faster):
     write_cases(tmp_path, transient.hold_cases(), 1e12, tau={fast: 25e-6, faster: 20e-6})
@@ -202,22 +206,22 @@ def test_hold_picks_the_lowest_in_both_orders(tmp_path, capsys, fast, faster):
 
 
 @pytest.mark.parametrize("slow, slower", [
-    ("high_pos", "low_neg_leakin_resetlow"),
-    ("low_neg_leakin_resetlow", "high_pos"),
+    ("high_neg", "low_neg_leakin_resetlow"),
+    ("low_neg_leakin_resetlow", "high_neg"),
 ])
 def test_recovery_picks_the_highest_in_both_orders(tmp_path, capsys, slow, slower):
     write_full_scale(tmp_path, transient.recovery_cases(), tau={slow: 35e-6, slower: 40e-6})
     status, figures, _ = run_main(tmp_path, capsys, "recovery")
     assert status == 0
-    assert len(figures) == 17
+    assert len(figures) == 11
     assert figures[f"residual_{slow}_pct"] == pytest.approx(waveforms.residual_pct(0.75, 35e-6), rel=1e-3)
     assert figures["residual_pct"] == pytest.approx(waveforms.residual_pct(0.75, 40e-6), rel=1e-3)
 
 
 def test_recovery_with_one_sign_swapped_fails(tmp_path, capsys):
     write_full_scale(tmp_path, transient.recovery_cases())
-    write_response(tmp_path, "recovery_reset_low_1_leakin.dat", 0.75, AFTER_RESET)
-    expect_failure(tmp_path, capsys, "recovery", "recovery_reset_low_1_leakin.dat: a charge of +7.5e-12 C")
+    write_response(tmp_path, "recovery_reset_low_-1_leakout.dat", -0.75, AFTER_RESET)
+    expect_failure(tmp_path, capsys, "recovery", "recovery_reset_low_-1_leakout.dat: a charge of -7.5e-12 C")
 
 
 def test_resetlow_run_without_baseline_fails(tmp_path, capsys):
