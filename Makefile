@@ -97,13 +97,14 @@ CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_ho
 crossings: layout
 	-signoff sim benches/crossings.toml loop buffer_loop gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
 
-# Highest rate of full-scale events of one sign that hold and recovery
-# tolerate, outside CI: a train of eight events at each period, both signs and
-# both ranges, at tt (README, operating conditions).
-EVENT_PERIODS := 400u,200u,100u,50u,35u,25u,20u
+# The rated event rate, outside CI: full-scale events of one sign every 50 us
+# in the high range for 25 ms, over three restorer time constants, both
+# signs, at the corners that bound the discharge (README, operating
+# conditions). A run took about 17 min of CPU at tt.
+EVENT_CORNERS := ff_cold,ss_cold
 
 event-rate: layout
-	-signoff sim benches/extra.toml events --corner tt --at period=$(EVENT_PERIODS) --at sign=-1,1 --at range=0,1
+	-signoff sim benches/extra.toml events --corner $(EVENT_CORNERS) --at period=50u --at sign=-1,1 --at range=0 -j 2
 
 # drawn CSA core; the GDS stays in build/
 # The kit's PCell library writes preprocessed modules under a fixed name in

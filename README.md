@@ -165,7 +165,7 @@ this file. `make records` and `make plots` also install matplotlib.
 | `make schematic` | every bench but headroom on the schematics at the five corners, for the datasheet |
 | `make characteristics` | doc/characteristics.rst, the datasheet's table, from `make check` and `make schematic` |
 | `make crossings` | each block's shortest bench, hold, recovery and startup at the six crossing corners of benches/crossings.toml (doc/crossings.rst) |
-| `make event-rate` | trains of eight full-scale events of one sign every 400 to 20 µs, both signs and both ranges, at tt (section 2) |
+| `make event-rate` | full-scale events of one sign every 50 µs in the high range for 25 ms, over three restorer time constants, both signs, at ff_cold and ss_cold (section 2) |
 | `make noise-table` | the noise bench at tt and ss_hot, grouped by device (doc/noise_table.rst) |
 | `make nodeset` | the operating-point hints benches/nodeset.inc, from the opdump bench at ss_cold |
 | `make layout-plot` | doc/sitka_csa_layout.png |
@@ -176,7 +176,8 @@ make check
 ```
 
 `bash .ci/run` installs the Python packages (numpy, scipy, pytest) and runs
-`make check` in a fresh clone, then prints its wall time.
+`make check` in a fresh clone, then prints its wall time and its CPU time
+(user and system, every process that it waited for included).
 
 ## 5 Tools
 
