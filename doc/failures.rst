@@ -647,3 +647,72 @@ temporary folder and removes it after loading, and the three fault builds
 run ``make layout`` side by side, so one build removed the file that another
 was loading. Every KLayout run of the Makefile now gets its own temporary
 folder under build/tmp.
+
+25 Sign-off effort
+==================
+
+The sign-off of 7cffe91 used about 169 min of CPU, against a budget of
+150 min of CPU and 30 min of wall time. Hold, ratio and tau took about
+1300 s each and recovery about 800 s. Most of a hold run was its RESET
+start, 200 µs of settling for a figure taken over 2 µs. Four changes cut
+the benches, and ``bash .ci/run`` now prints its CPU time (user and system,
+every process that it waited for included) beside its wall time.
+
+- Hold runs from the RESET-low operating point only, 16 transients in
+  place of 32. The gate's state after RESET is held by the gate rows.
+- Recovery keeps every RESET-low case and one RESET start a range, 10
+  transients in place of 16. The kept start is a negative charge with the
+  leakage drawn out of IN, the largest residual of the RESET starts at
+  ss_cold (0.905 %FS high, 0.600 %FS low) and ss_hot (0.774 and
+  0.547 %FS), where the row binds. At tt the leakage into IN gave more
+  (0.301 against 0.122 %FS high), far from the limit, and a RESET-low case
+  (0.330 %FS) set the figure there anyway.
+- The ratio bench takes its charge 30 µs after RESET falls, not 200 µs.
+  ``sitka.pulse.fit_drift`` fits an exponential towards the settled
+  baseline from 10 µs after the fall up to the charge, and each step is
+  taken against that fit extrapolated under the pulse. On the runs below the
+  fit left 0.05 to 1.5 µV rms, and the baseline moved about 0.17 mV under a
+  high-range pulse, the same for both signs.
+- The range-driver fault keeps one entry, on gain_high, whose bench has two
+  transients a corner. Its ratio entry went.
+
+The CPU times below are user plus system time of one ``signoff sim
+signoff/sitka.toml BENCH -j 1`` call under ``/usr/bin/time``, extracted CSA,
+on 2026-12-24 with other jobs on the machine. "Before" ran the benches of
+df08515, "after" those of this change.
+
+========  ==============  ==========  =========  ==========  ==========
+Bench     Corners         Before (s)  After (s)  Transients  Change
+========  ==============  ==========  =========  ==========  ==========
+hold      tt              275.3       58.2       32 to 16    -79 %
+recovery  tt              212.2       80.3       16 to 10    -62 %
+ratio     tt and ff_hot   161.3       144.9      8 and 8     -10 %
+========  ==============  ==========  =========  ==========  ==========
+
+The ratio saves least, because about 360 of the about 530 time points of
+each transient still fall within 5 µs of RESET's fall (section 21). Its figures
+moved as follows (same runs).
+
+=============  ==========  ==========  ==========  ==========
+Figure         tt before   tt after    ff_hot      ff_hot
+                                       before      after
+=============  ==========  ==========  ==========  ==========
+gain_high      0.994431    0.994694    1.09630     1.09648
+gain_low       0.101417    0.101418    0.112211    0.112212
+ratio          9.80534     9.80783     9.76998     9.77155
+=============  ==========  ==========  ==========  ==========
+
+The ratio rose by 2.5 parts in 10^4 at tt and 1.6 at ff_hot, all of it in
+gain_high, because the high range's leakage offset is still 16 mV short of
+its settled 31 mV when the charge arrives (13 of 28 mV at ff_hot). Over the 20 mismatch samples at tt the ratio
+was 9.797 to 9.816, and every sample's fit passed. The held share at tt is
+92.165 % after (RESET-low, high range, full-scale positive charge, leakage
+into IN) against 92.143 % before, where the RESET start of the same case
+was lowest. The recovery residual at tt is 0.330 %FS before and after.
+
+Scaling the sign-off's per-bench CPU by these factors gives an estimate,
+not a measurement, of the whole: hold 1300 to about 275 s, recovery 800 to
+about 300 s, ratio 1300 to about 1170 s, and about 260 s for the ratio
+fault's five ratio runs and its layout build. That is about 137 min of
+CPU, under the 150 min. The whole sign-off was not run here, so its wall
+time is not known.
