@@ -100,7 +100,7 @@ crossings: layout
 # The rated event rate, outside CI: full-scale events of one sign every 50 us
 # in the high range for 25 ms, over three restorer time constants, both
 # signs, at the corners that bound the discharge (README, operating
-# conditions). A run took about 17 min of CPU at tt.
+# conditions). A run took about 20 min of CPU at tt.
 EVENT_CORNERS := ff_cold,ss_cold
 
 event-rate: layout

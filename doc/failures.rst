@@ -664,7 +664,9 @@ every process that it waited for included) beside its wall time.
   transients in place of 16. The kept start is a negative charge with the
   leakage drawn out of IN, the largest residual of the RESET starts at
   ss_cold (0.905 %FS high, 0.600 %FS low) and ss_hot (0.774 and
-  0.547 %FS), where the row binds. At tt the leakage into IN gave more
+  0.547 %FS), where the row binds (``signoff sim signoff/sitka.toml
+  recovery --corner tt,ss_cold,ss_hot`` on the recovery bench of df08515,
+  extracted CSA). At tt the leakage into IN gave more
   (0.301 against 0.122 %FS high), far from the limit, and a RESET-low case
   (0.330 %FS) set the figure there anyway.
 - The ratio bench takes its charge 30 µs after RESET falls, not 200 µs.
@@ -685,6 +687,7 @@ df08515, "after" those of this change.
 Bench     Corners         Before (s)  After (s)  Transients  Change
 ========  ==============  ==========  =========  ==========  ==========
 hold      tt              275.3       58.2       32 to 16    -79 %
+hold      ff_cold         331.1       83.6       32 to 16    -75 %
 recovery  tt              212.2       80.3       16 to 10    -62 %
 ratio     tt and ff_hot   161.3       144.9      8 and 8     -10 %
 ========  ==============  ==========  =========  ==========  ==========
@@ -705,10 +708,11 @@ ratio          9.80534     9.80783     9.76998     9.77155
 The ratio rose by 2.5 parts in 10^4 at tt and 1.6 at ff_hot, all of it in
 gain_high, because the high range's leakage offset is still 16 mV short of
 its settled 31 mV when the charge arrives (13 of 28 mV at ff_hot). Over the 20 mismatch samples at tt the ratio
-was 9.797 to 9.816, and every sample's fit passed. The held share at tt is
-92.165 % after (RESET-low, high range, full-scale positive charge, leakage
-into IN) against 92.143 % before, where the RESET start of the same case
-was lowest. The recovery residual at tt is 0.330 %FS before and after.
+was 9.797 to 9.816, and every sample's fit passed. The held share is
+92.165 % at tt and 88.167 % at ff_cold after (RESET-low, high range,
+full-scale positive charge, leakage into IN), against 92.143 % and
+88.149 % before, where the RESET start of the same case was lowest. The
+row stays missed at ff_cold and on ``signoff/pending``. The recovery residual at tt is 0.330 %FS before and after.
 
 Scaling the sign-off's per-bench CPU by these factors gives an estimate,
 not a measurement, of the whole: hold 1300 to about 275 s, recovery 800 to
@@ -716,3 +720,31 @@ about 300 s, ratio 1300 to about 1170 s, and about 260 s for the ratio
 fault's five ratio runs and its layout build. That is about 137 min of
 CPU, under the 150 min. The whole sign-off was not run here, so its wall
 time is not known.
+
+The event-rate run (``make event-rate``) was a train of eight events, which
+ends long before the gate restorer settles. It now drives 500 full-scale
+events every 50 µs in the high range, 25 ms in all, and reads the gate
+against its target beside OUT. A start from the gates' settled offset would
+be shorter, but that offset is only known from a run of this length or
+from a search over several started runs, so the long run was kept. One run
+at tt (``signoff sim benches/extra.toml events --corner tt --at period=50u
+--at sign=-1,1 --at range=0 -j 1``, extracted CSA) took 2398 s of CPU for
+both signs. Its figures are listed below.
+
+==============================================  ===========  ===========
+Figure                                          OUT rising   OUT falling
+==============================================  ===========  ===========
+Held share, first event (%)                     93.88        92.54
+Held share, last event (%)                      91.11        90.90
+Lowest held share of the last ten events (%)    91.09        90.86
+Residual 200 µs after the last event (%FS)      0.235        0.038
+Gate offset 200 µs after the train (mV)         +23.3        -4.1
+Gate drift over the last 8 ms (mV)              -0.008       -0.0002
+==============================================  ===========  ===========
+
+The gate settles within a few milliseconds, so the last events show the
+steady state. With OUT rising it settles 23 mV above its target, which
+shortens the discharge time constant by about 12 % (0.54 % per mV). At tt
+the held share stays above 90 %. At ff_cold, where a single event already
+holds 88.17 %, the train can only lower it. That corner and ss_cold were not
+run here.

@@ -107,10 +107,11 @@ def train(folder):
     residual = 100 * abs(after - quiescent) / measure.FULL_SCALE_V
     spread = max(100 * abs(step / steps[0] - 1) for step in steps)
 
-    # Gate offsets are read just before an event, where OUT sits at the same
-    # point of each period, so the bootstrap's share of FOUT cancels between
-    # two readings. The drift over the last restorer time constant shows how
-    # close the gate came to its steady state.
+    # The offset reached is read after the train, with FOUT back at its
+    # baseline, against the one before the first event. Its drift over the
+    # last restorer time constant is read just before two events, at the
+    # same point of the period, because a bootstrap fraction off 0.5 times
+    # the piled-up FOUT would otherwise enter the reading.
     before = FIRST_EVENT_S - measure.BASELINE_LEAD_S
     gate_start = gate.at(before, "gate offset")
     gate_last = gate.at(last - measure.BASELINE_LEAD_S, "gate offset")
@@ -130,7 +131,6 @@ def train(folder):
         "baseline_shift_mv":  1e3 * shift,
         "residual_pct":       residual,
         "gate_offset_mv":     1e3 * (gate_after - gate_start),
-        "gate_offset_last_mv": 1e3 * (gate_last - gate_start),
         "gate_drift_last_mv": 1e3 * (gate_last - gate_earlier),
     }
     figures["tolerated"] = float(min(held) >= HOLD_MIN_PCT and residual <= RESIDUAL_MAX_PCT

@@ -94,7 +94,6 @@ def test_the_gate_offset_reached(tmp_path, settled_mv):
     last = (count_for(period) - 1) * period - 100e-9
     after = last + 100e-9 + 200e-6
     tau = events.RESTORER_TAU_S
-    assert figures["gate_offset_last_mv"] == pytest.approx(settled_mv * (1 - np.exp(-last / tau)), rel=1e-3)
     assert figures["gate_offset_mv"] == pytest.approx(settled_mv * (1 - np.exp(-after / tau)), rel=1e-3)
     drift = settled_mv * (np.exp(-(last - tau) / tau) - np.exp(-last / tau))
     assert figures["gate_drift_last_mv"] == pytest.approx(drift, rel=1e-3)
