@@ -742,7 +742,7 @@ Gate offset 200 µs after the train (mV)         +23.3        -4.1
 Gate drift over the last 8 ms (mV)              -0.008       -0.0002
 ==============================================  ===========  ===========
 
-The gate settles within a few milliseconds, so the last events show the
+The gate settles within about 8 ms, so the last events show the
 steady state. With OUT rising it settles 23 mV above its target, which
 shortens the discharge time constant by about 12 % (0.54 % per mV). At tt
 the held share stays above 90 %. At ff_cold, where a single event already
