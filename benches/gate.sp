@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * gate.sp: gate error at the RESET-low point and 100 us after RESET
 * ------------------------------------------------------------------------------
-* The target is VGATE + 0.5 (FOUT - VREF), the level that the restorer aims
+* The target is VGATE + 0.525 (FOUT - VREF), the level that the restorer aims
 * at and the bootstrap follows.
 
 .include common.inc
@@ -51,7 +51,7 @@ foreach r 0 1
   alterparam reset_level = 0
   reset
   op
-  let error_mv = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.csaout) - v(vref)))
+  let error_mv = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.525*(v(xchan.csaout) - v(vref)))
   echo "gate_error_op_mv = $&error_mv"
 
 * 100 us after a 60 us RESET from the RESET-high point
@@ -66,7 +66,7 @@ foreach r 0 1
   meas tran vgate_late find v(xchan.xcore.vgate) at=160u
   meas tran fout_late  find v(xchan.csaout) at=160u
   meas tran vref_late  find v(vref) at=160u
-  let error_mv = 1e3*(gate_late - vgate_late - 0.5*(fout_late - vref_late))
+  let error_mv = 1e3*(gate_late - vgate_late - 0.525*(fout_late - vref_late))
   echo "gate_error_reset_{$range_name}_mv = $&error_mv"
   echo "gate_error_reset_mv = $&error_mv"
 end

@@ -54,7 +54,7 @@ op
 set op_high = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.fout) - v(vref)))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.525*(v(xchan.fout) - v(vref)))
 echo "op_out_high_v = $&op_out"
 echo "op_in_high_v = $&op_in"
 echo "op_gate_high_mv = $&op_gate"
@@ -110,7 +110,7 @@ op
 set op_low = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.fout) - v(vref)))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.525*(v(xchan.fout) - v(vref)))
 echo "op_out_low_v = $&op_out"
 echo "op_in_low_v = $&op_in"
 echo "op_gate_low_mv = $&op_gate"

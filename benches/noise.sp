@@ -45,7 +45,7 @@ op
 set op_plot = $curplot
 let op_out  = v(out)
 let op_in   = v(in)
-let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.csaout) - v(vref)))
+let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.525*(v(xchan.csaout) - v(vref)))
 echo "op_out_v = $&op_out"
 echo "op_in_v = $&op_in"
 echo "op_gate_mv = $&op_gate"

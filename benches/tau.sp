@@ -45,7 +45,7 @@ foreach r 0 1
   let op_in   = v(in)
   let op_out  = v(out)
   let base_mv = 1e3*(v(out) - v(vref))
-  let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.5*(v(xchan.csaout) - v(vref)))
+  let op_gate = 1e3*(v(xchan.xcore.xcsa.gate0) - v(xchan.xcore.vgate) - 0.525*(v(xchan.csaout) - v(vref)))
   let op_ok   = abs(op_in - 1.35) lt 0.05 and abs(op_out - op_in) lt 0.1 and abs(op_gate) lt 10
   echo "op_gate_{$range_name}_mv = $&op_gate"
   set op_plot = $curplot

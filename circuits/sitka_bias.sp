@@ -135,27 +135,28 @@ xbn_off  bng    boostb VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1
 * Gate restorer target and bias
 * ------------------------------------------------------------------------------
 
-* TRACK is VGATE plus half the excursion of the unit side node SENSE. z0 and
-* z1 are copies of the replica diode at ten times its current, with sources
-* at VREF and SENSE, so z1 - z0 follows SENSE with the body-effect slope of
-* about 1.2. The divider takes 0.42 of it.
+* TRACK is VGATE plus 0.525 of the excursion of the unit side node SENSE,
+* the bootstrap fraction of the drawn gates. z0 and z1 are copies of the
+* replica diode at ten times its current, with sources at VREF and SENSE, so
+* z1 - z0 follows SENSE with the body-effect slope of about 1.2. The divider
+* takes 0.43 of it.
 xt_p0    z0     r_pg   VDD  VDD  sg13_hv_pmos w=100u  l=10u   ng=10  ; ten xr_pa
 xt_n0    z0     z0     VREF VSS  sg13_hv_nmos w=6u    l=10u   ng=20  ; ten xr_a
 xt_p1    z1     r_pg   VDD  VDD  sg13_hv_pmos w=100u  l=10u   ng=10
 xt_n1    z1     z1     SENSE VSS sg13_hv_nmos w=6u    l=10u   ng=20
-xt_rt    z1     TRACK  VSS       rhigh        w=0.5u  l=98u   b=1   ; 0.58 Mohm
-xt_rb    TRACK  z0     VSS       rhigh        w=0.5u  l=70u   b=1   ; 0.42 Mohm
+xt_rt    z1     TRACK  VSS       rhigh        w=0.5u  l=95.8u b=1   ; 0.57 Mohm
+xt_rb    TRACK  z0     VSS       rhigh        w=0.5u  l=72.2u b=1   ; 0.43 Mohm
 
 * VRES sits one restorer-sized diode drop below TRACK, so every restorer
 * carries about the diode's current when saturated. The capacitors move it
-* with half of SENSE. When SENSE rises faster than TRACK can follow (TRACK
-* runs into VDD at 3.0 V), the diode turns off and VRES floats up with the
-* gates, so the restorers stay current limited, while the 17 pA sink lets it
-* down only at about 15 mV per ms.
+* with 0.62 of SENSE, more than the gates. When SENSE rises faster than TRACK
+* can follow (TRACK runs into VDD at 3.0 V), the diode turns off and VRES
+* floats up with the gates, so the restorers stay current limited, while the
+* 17 pA sink lets it down only at about 15 mV per ms.
 xr_d     VRES   VRES   TRACK VDD sg13_hv_pmos w=0.3u  l=10u   ng=1   ; copy of xrr
 xr_k     VRES   vidle  VSS  VSS  sg13_hv_nmos w=0.3u  l=10u   ng=1   ; about 17 pA
-xr_cu    SENSE  VRES   cap_cmim  w=18.1u l=18.1u                    ; 0.5 pF, half of SENSE
-xr_cl    VRES   VREF   cap_cmim  w=18.1u l=18.1u
+xr_cu    SENSE  VRES   cap_cmim  w=22.8u l=22.8u                    ; 0.78 pF, 0.62 of SENSE with the drawn VRES rails
+xr_cl    VRES   VREF   cap_cmim  w=11.9u l=11.9u                    ; 0.21 pF
 
 * vidle biases the VRES sink.
 xi_p     vidle  r_pg   VDD  VDD  sg13_hv_pmos w=1u    l=10u   ng=1   ; a tenth of xr_pa, about 17 nA

@@ -38,11 +38,13 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * ------------------------------------------------------------------------------
 * The MIM top plate faces IN. The MIM is trimmed below 1 pF so that the unit,
 * with its element's gate coupling and the switch parasitics, is 1.00 pF.
-* The gate follows about half of the side node's swing through the divider.
-* Its DC level comes from a restorer that carries at most a few tens of pA
-* towards TRACK, a level that follows the same half of the side node, so the
-* restorer passes almost no current during an event and cannot undo the
-* bootstrap. Its gate VRES follows the side node too, so it stays current
+* The gate follows 0.52 to 0.53 of the side node's swing through the divider,
+* counted with the element's gate capacitance and the drawn gate route, which
+* the layout shields with a plate on the side node. That fraction balances
+* the two signs of a full-scale charge. Its DC level comes from a restorer
+* that carries at most a few tens of pA towards TRACK, a level that follows
+* the side node with the same slope, so the restorer passes almost no current
+* during an event and cannot undo the bootstrap. Its gate VRES follows the side node too, so it stays current
 * limited when the gate rises above what TRACK can reach at 3.0 V.
 * An idle unit's gate is held at VSS. Every unit has its own gate node and
 * switches, so the units match. Unit 0 ties OFF to VSS.
@@ -52,7 +54,7 @@ xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF
 xel    IN   SIDE gate VSS sitka_csa_element
 
 * bootstrap divider
-xc1    SIDE gate cap_cmim w=18.1u l=18.1u                   $ 0.50 pF upper leg
+xc1    SIDE gate cap_cmim w=19.5u l=19.5u                   $ 0.57 pF upper leg, for 0.525 with the element's gate capacitance and the drawn route
 xc2    gate VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
 
 * restorer

@@ -214,8 +214,9 @@ class Mim:
         # unit gate name
         # Units 1 to 9 match only as a set, so the gate keeps its schematic
         # name for the benches' nodesets from this label alone.
-        if re.fullmatch(r'gate\d', self.top_net or ''):
-            label('TopMetal1', self.x + self.top_tab + 1.0, y, self.top_net)
+        unit = re.fullmatch(r'u(\d)\.gate', self.top_net or '')
+        if unit:
+            label('TopMetal1', self.x + self.top_tab + 1.0, y, 'gate' + unit.group(1))
 
     def top(self):
         return self.y + self.side + 1.2
@@ -281,8 +282,9 @@ RANK  = {'IN': 0, 'side': 1, 'FOUT': 3}
 
 
 class Row:
-    def __init__(self, placed, mims=(), join_x=None, like=None):
+    def __init__(self, placed, mims=(), join_x=None, like=None, shields=None):
         self.placed, self.mims, self.join_x, self.like = placed, list(mims), join_x or {}, like
+        self.shields = shields or {}
 
     def channel(self, name):
         keys = {net.split('.')[-1] for _, item in self.placed for net, channel, *_ in item.terminals() if channel == name}
@@ -361,6 +363,20 @@ def draw_rows(rows, port_names):
             for rail in (low, high):
                 stack(x, rail[0], 2, 3)
                 rail[1].append(x)
+
+        # Metal1 plates on the side node under each gate rail
+        # They move the rails' capacitance from VSS onto the upper bootstrap
+        # leg. A Metal3 column at the plate's left end ties both plates to the
+        # side rail of the top channel.
+        for net, (side, x) in row.shields.items():
+            low, high = rails[(id(row), 'b', net)], rails[(id(row), 't', net)]
+            side_y = tracks['t'][side]
+            for rail_y, xs in (low, high):
+                box('Metal1', x - 0.3, rail_y - 0.45, max(xs) + 0.5, rail_y + 0.45)
+                stack(x, rail_y, 1, 3)
+            box('Metal3', x - 0.15, low[0], x + 0.15, max(side_y, high[0]))
+            stack(x, side_y, 2, 3)
+            rails[(id(row), 't', side)][1].append(x)
         y = mim_y + above + 1.0
 
     # trunks on Metal4 for every net with more than one rail
@@ -488,25 +504,25 @@ UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'R
 
 
 def unit_array():
-    sizes = dict(cf=25.35, c1=18.1, c2=16.2, element=22, pitch=92.0, columns=7)
+    sizes = dict(cf=25.35, c1=19.5, c2=16.2, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
-    ports = {0: ('IN', 'FOUT', 'gate0', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
+    ports = {0: ('IN', 'FOUT', 'u0.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
 
     def mims(x0, nets=None):
         n = nets or {}
-        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE'), (sizes['c1'], 30.0, 'SIDE', 'gate'), (sizes['c2'], 53.0, 'gate', 'VREF')]
+        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE'), (sizes['c1'], 30.0, 'SIDE', 'gate'), (sizes['c2'], 55.0, 'gate', 'VREF')]
         return [Mim(side, x0 + x, 0.0, n.get(top), n.get(bottom)) for side, x, top, bottom in spots]
 
     rows = []
     for units in order:
-        placed, caps, join_x = [], [], {}
+        placed, caps, join_x, shields = [], [], {}, {}
         for column in range(sizes['columns']):
             x0 = column * sizes['pitch']
             if column in (0, sizes['columns'] - 1):
                 caps += mims(x0)
                 continue
             unit = units[column - 1]
-            outer = ports.get(unit, ('IN', 'side', f'gate{unit}', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
+            outer = ports.get(unit, ('IN', 'side', f'u{unit}.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
             nets = dict(zip(UNIT_PORTS, outer))
             local = lambda net: nets.get(net, f'u{unit}.{net}')
             own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'gate', 'VREF')})
@@ -517,9 +533,15 @@ def unit_array():
             lower = [Element(local('IN'), local('SIDE'), local('gate'), sizes['element'])] + [one for one in switches if one.kind == 'n']
             upper = [one for one in switches if one.kind == 'p']
             items = [lower[0], Tap('p', 'VSS', lower[0].height)] + lower[1:] + with_taps(upper, 'n', 'VDD', span=8.0)
+            first = len(placed)
             placed += arrange(items, x0 + 10.0, reserved=reserved)
-            join_x[f'u{unit}'] = x0 + 87.5
-        rows.append(Row(placed, caps, join_x))
+
+            # The gate rails join over the element, so each gate route stays
+            # inside its own tile and never runs beside another unit's gate.
+            element_x = placed[first][0]
+            join_x[f'u{unit}'] = element_x + 3.5
+            shields[local('gate')] = (nets['SIDE'], element_x + 2.0)
+        rows.append(Row(placed, caps, join_x, shields=shields))
     ring = [mim for column in range(sizes['columns']) for mim in mims(column * sizes['pitch'])]
     return [Row([], ring, like=rows[0])] + rows + [Row([], ring, like=rows[0])]
 
