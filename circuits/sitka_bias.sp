@@ -155,8 +155,8 @@ xt_rb    TRACK  z0     VSS       rhigh        w=0.5u  l=72.2u b=1   ; 0.43 Mohm
 * 17 pA sink lets it down only at about 15 mV per ms.
 xr_d     VRES   VRES   TRACK VDD sg13_hv_pmos w=0.3u  l=10u   ng=1   ; copy of xrr
 xr_k     VRES   vidle  VSS  VSS  sg13_hv_nmos w=0.3u  l=10u   ng=1   ; about 17 pA
-xr_cu    SENSE  VRES   cap_cmim  w=22.8u l=22.8u                    ; 0.78 pF, 0.62 of SENSE with the drawn VRES rails
-xr_cl    VRES   VREF   cap_cmim  w=11.9u l=11.9u                    ; 0.21 pF
+xr_cu    SENSE  VRES   cap_cmim  w=25.1u l=25.1u                    ; 0.95 pF, 0.70 of SENSE with the drawn VRES rails
+xr_cl    VRES   VREF   cap_cmim  w=9.9u l=9.9u                      ; 0.15 pF
 
 * vidle biases the VRES sink.
 xi_p     vidle  r_pg   VDD  VDD  sg13_hv_pmos w=1u    l=10u   ng=1   ; a tenth of xr_pa, about 17 nA
