@@ -149,10 +149,11 @@ xt_rb    TRACK  z0     VSS       rhigh        w=0.5u  l=72.2u b=1   ; 0.43 Mohm
 
 * VRES sits one restorer-sized diode drop below TRACK, so every restorer
 * carries about the diode's current when saturated. The capacitors move it
-* with 0.62 of SENSE, more than the gates. When SENSE rises faster than TRACK
-* can follow (TRACK runs into VDD at 3.0 V), the diode turns off and VRES
-* floats up with the gates, so the restorers stay current limited, while the
-* 17 pA sink lets it down only at about 15 mV per ms.
+* with 0.70 of SENSE, more than TRACK, because the restorer's body effect
+* would otherwise turn it on as TRACK rises and off as TRACK falls. When SENSE
+* rises faster than TRACK can follow (TRACK runs into VDD at 3.0 V), the diode
+* turns off and VRES floats up with the gates, so the restorers stay current
+* limited, while the 17 pA sink lets it down only at about 15 mV per ms.
 xr_d     VRES   VRES   TRACK VDD sg13_hv_pmos w=0.3u  l=10u   ng=1   ; copy of xrr
 xr_k     VRES   vidle  VSS  VSS  sg13_hv_nmos w=0.3u  l=10u   ng=1   ; about 17 pA
 xr_cu    SENSE  VRES   cap_cmim  w=25.1u l=25.1u                    ; 0.95 pF, 0.70 of SENSE with the drawn VRES rails

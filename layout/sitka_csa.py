@@ -280,6 +280,12 @@ def pieces(kind, w, l, ng, d, g, s, b, most=16.0):
 GUARD = {'IN': 2.0, 'side': 2.0}
 RANK  = {'IN': 0, 'side': 1, 'FOUT': 3}
 
+# The gate rail sits next to the side rail in the top channel and nearest the
+# band in the bottom one, so the shield's column to the side rail crosses no
+# rail that follows FOUT, such as TRACK and VRES. In the high range any such
+# crossing of X would add to unit 0's feedback capacitance.
+CHANNEL_RANK = {'t': {'gate': 1.5}, 'b': {'gate': 4}}
+
 
 class Row:
     def __init__(self, placed, mims=(), join_x=None, like=None, shields=None):
@@ -290,7 +296,8 @@ class Row:
         keys = {net.split('.')[-1] for _, item in self.placed for net, channel, *_ in item.terminals() if channel == name}
         if name == 't':
             keys |= {net.split('.')[-1] for mim in self.mims for net, _ in mim.landings()}
-        return sorted(keys, key=lambda key: (RANK.get(key, 2), key))
+        rank = RANK | CHANNEL_RANK[name]
+        return sorted(keys, key=lambda key: (rank.get(key, 2), key))
 
     def size(self):
         band = max([item.height for _, item in self.placed], default=0.0) + 2.0
@@ -372,7 +379,7 @@ def draw_rows(rows, port_names):
             low, high = rails[(id(row), 'b', net)], rails[(id(row), 't', net)]
             side_y = tracks['t'][side]
             for rail_y, xs in (low, high):
-                box('Metal1', x - 0.3, rail_y - 0.45, max(xs) + 0.5, rail_y + 0.45)
+                box('Metal1', x - 0.3, rail_y - 0.3, max(xs) + 0.5, rail_y + 0.3)
                 stack(x, rail_y, 1, 3)
             box('Metal3', x - 0.15, low[0], x + 0.15, max(side_y, high[0]))
             stack(x, side_y, 2, 3)
