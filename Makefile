@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 
 CONFIG     := signoff/sitka.toml
 CSA_CONFIG := signoff/csa.toml
-BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom startup model
+BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau fraction headroom startup model
 
 .PHONY: schematic characteristics all channel python-packages plot-packages test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate records plots $(BENCHES)
 

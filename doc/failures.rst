@@ -647,3 +647,173 @@ temporary folder and removes it after loading, and the three fault builds
 run ``make layout`` side by side, so one build removed the file that another
 was loading. Every KLayout run of the Makefile now gets its own temporary
 folder under build/tmp.
+
+24 Bootstrap fraction as drawn
+==============================
+
+Each unit's element gate follows the side node through the divider xc1 and
+xc2, loaded by the element's own gate-channel capacitance and by the drawn
+gate route. In the first drawing every gate net had rails running to a
+Metal4 trunk at the left edge of the array, about 99 fF to VSS for gate0,
+with 28 fF to the rail of gate1 beside it. The fraction, the magnitude of
+gate0 over FOUT at 100 kHz, was then 0.453 extracted and 0.507 on the
+schematic at tt (fraction bench, high range), against the 0.52 to 0.53 that balances the two signs of
+a full-scale charge. TRACK, the restorer's target, followed the side node
+with a slope of 0.51 and VRES with 0.39 extracted.
+
+The fix has four parts.
+
+- The layout treats each gate as a net of its own unit. Its two rails join
+  over the element, so the route stays inside the unit's tile, and a Metal1
+  plate on the unit's side node (FOUT for unit 0, X for units 1 to 9) lies
+  under both rails. The gate rail sits beside the side rail in the top
+  channel and nearest the band in the bottom one, so the plate's column to
+  the side rail crosses no TRACK or VRES rail.
+- The upper leg xc1 grows from 18.1 to 19.5 µm (0.49 to 0.57 pF). The lower
+  leg stays at 0.40 pF.
+- TRACK's rhigh legs go from 98 and 70 µm to 95.8 and 72.2 µm, so TRACK
+  follows with the gate's slope. The gate, tau, loop, noise and fraction
+  benches take the restorer's target as VGATE + 0.525 (FOUT - VREF).
+- VRES follows with 0.70 (xr_cu 0.95 pF, xr_cl 0.15 pF), for the reason
+  given with the restorer's current below.
+
+The extracted capacitances of the nets involved are listed below, in fF,
+from ``signoff extract signoff/csa.toml sitka_csa``.
+
+=======================  =====  =====
+Pair                     Start  Fix
+=======================  =====  =====
+gate0 to VSS             99.3   34.0
+gate0 to FOUT            2.4    7.0
+gate0 to gate1           28.4   0.0
+X (side) to VSS          162.3  244.0
+X to FOUT                5.2    5.3
+X to VRES                1.1    2.7
+X to TRACK               1.7    2.0
+IN to FOUT               4.1    4.7
+=======================  =====  =====
+
+Most of the 34 fF left on gate0 is the element's own poly and the bottom
+plate of xc1. The plates of units 1 to 9 add 82 fF from X to VSS, which is
+input capacitance in the high range.
+
+The fraction bench (benches/fraction.sp) prints the figures below from the
+RESET-low operating point. They come from ``signoff sim signoff/sitka.toml
+fraction`` on this branch, extracted CSA. The fraction row (0.50 to 0.56)
+holds at every corner. On the schematic the fraction is 0.534 at ff_cold and
+0.542 at ss_cold and VRES 0.75, because the drawn gate routes and VRES rails
+are missing there.
+
+==========  ===========  ===========  ===========  ===========
+Corner      Fraction     Low range    TRACK        VRES
+==========  ===========  ===========  ===========  ===========
+tt          0.523        0.527        0.524        0.692
+ss_cold     0.527        0.532        0.522        0.703
+ss_hot      0.528        0.532        0.529        0.703
+ff_cold     0.518        0.523        0.519        0.678
+ff_hot      0.519        0.522        0.526        0.677
+==========  ===========  ===========  ===========  ===========
+
+The low-range column is gate0's fraction. Gate1's differs from it by less
+than 0.0002. TRACK is read at 1 kHz, where its megohm divider has settled,
+and VRES at 100 kHz.
+
+24.1 Restorer current during an event
+-------------------------------------
+
+The current of unit 0's restorer was read at ff_cold and ss_cold in the high
+range for a full-scale charge of each sign from the RESET-low point, with a
+0 V source in series with the restorer in a copy of the fraction deck's
+netlist (extracted CSA) under build/. The sensed current holds the
+displacement current of the restorer's junctions, up to 9.4 nA on the 100 ns
+edge, so the channel current was also read by applying the transient's gate,
+TRACK and VRES levels to one restorer in a DC sweep. The rest current at the
+RESET-low point is 0.45 pA at ff_cold and 0.47 pA at ss_cold, and the VRES
+diode carries 26 and 22 pA. The table gives the largest channel current
+after the edge (10.5 to 110 µs) and the charge that the restorer leaves on
+the gate (about 1.3 pF) over the event. A positive charge lifts the gate.
+
+==========================  ==================  ==================  ==================
+Case                        VRES 0.62           VRES 0.66           VRES 0.70
+==========================  ==================  ==================  ==================
+ff_cold, OUT falling        2.6 pA, 0.29 fC     4.8 pA, 0.44 fC     8.5 pA, 0.61 fC
+ff_cold, OUT rising         136 pA, 1.95 fC     49 pA, 1.04 fC      24 pA, 0.67 fC
+ss_cold, OUT falling        1.9 pA, 0.35 fC     3.1 pA, 0.49 fC     5.0 pA, 0.65 fC
+ss_cold, OUT rising         -176 pA, -1.43 fC   -74 pA, -0.64 fC    -42 pA, -0.37 fC
+==========================  ==================  ==================  ==================
+
+The restorer is a subthreshold PMOS with its well at VDD, so its current
+follows its source (TRACK) about 1.3 times as strongly as its gate (VRES).
+With VRES at 0.62 a rising edge lifts TRACK by 0.4 V and turns the restorer
+on, while the gate trails TRACK by about 28 mV for tens of µs, because the
+gate's large-signal fraction is 0.47 on a rising edge and 0.57 on a falling
+one against TRACK's 0.50 and 0.535. VRES at 0.70 is about 1.3 times TRACK's
+slope and keeps the current near the diode's level for both signs, so it is
+kept. The VRES 0.70 column is from the final layout, the others from the
+layout before the gate rail was moved beside the side rail.
+
+During the edge itself TRACK lags its divider by about 100 ns, and the
+restorer's channel carries 3.2 nA (VRES 0.62) to 6.2 nA (VRES 0.70) for
+about 100 ns on a falling edge, 0.21 to 0.44 fC. The restorer therefore
+still carries more than its rest current during a full-scale event of
+either sign, and leaves at most 0.67 fC (about 0.5 mV) on the gate, against
+1.95 fC with VRES at 0.62. A capacitor from SENSE to TRACK sized for the
+same slope would remove the lag. It was not tried.
+
+24.2 Attempts and figures
+-------------------------
+
+Every figure below is from ``signoff sim signoff/sitka.toml`` on this branch
+with the CSA extracted, except the start column, which is the sign-off run of
+the README. Gain comes from the gain bench and the csa configuration,
+ratio from ``--samples 0``.
+
+Attempt 1: local shielded gate routes (plates 0.9 µm wide), xc1 19.5 µm,
+TRACK at 0.525, VRES at 0.62. Kept.
+
+Attempt 2: VRES at 0.66. Only the restorer's current was read (above).
+
+Attempt 3: VRES at 0.70. The restorer's charge fell to a third, but ratio
+missed at ff_hot (9.697), because the shield columns of units 1 to 9 crossed
+the VRES rail and put 6 fF between X and VRES, which is feedback in the high
+range. Kept for the restorer.
+
+Attempt 4: the gate rail beside the side rail in the top channel and
+nearest the band in the bottom one, plates 0.6 µm wide. Kept.
+
+====================================  ============  ============  ============  ============
+Row, bench and corner                 Start         Attempt 1     Attempt 3     Attempt 4
+====================================  ============  ============  ============  ============
+fraction at tt                        0.453         0.522         0.522         0.523
+hold at ff_cold                       88.15 %       89.907 %      89.906 %      89.898 %
+hold at tt                            92.14 %       91.992 %      91.987 %      91.980 %
+recovery at ss_cold                   0.91 %FS      0.544 %FS     0.510 %FS     0.507 %FS
+recovery at ss_hot                    0.77 %FS      0.596 %FS     0.559 %FS     0.556 %FS
+gain_high at tt                       0.994         0.987         0.986         0.988
+ratio at tt                           9.805         9.745         9.740         9.759
+ratio at ff_hot                       9.770         9.702         9.697         9.719
+enc_high at ss_hot                    645 e         682 e                       681 e
+pm_high, pm_low at tt                 91.6, 77.4    92.4, 77.5    92.5, 77.5    92.4, 77.5
+gate_error_op at tt (mV)              -0.28         -0.46         -0.46         -0.46
+gate_error_reset at tt (mV)           -0.68         0.28          0.28          0.24
+====================================  ============  ============  ============  ============
+
+The csa configuration (DRC, LVS, high-range gain at every corner and the
+layout fault) passes with attempt 4, gain 0.898 (ss_hot) to 1.095 mV/fC
+(ff_cold).
+
+The full-scale positive charge in the high range, the case that missed,
+now holds 90.14 % at ff_cold (leakage into IN). The worst case is now the
+full-scale negative charge in the low range, 89.90 % at ff_cold, while the
+positive one holds 90.32 % there. The fraction cannot close both, because a
+lower fraction helps the low range's rising edge by as much as it costs the
+high range's falling one, so hold stays open with 89.90 %. Recovery gains
+about 0.4 %FS of margin at ss_cold.
+
+The ratio falls by 0.05 at ff_hot. Gate0's long route had held unit 0's
+fraction below that of units 1 to 9 (0.470 against 0.494 in the low range),
+so unit 0 had less of the gate's coupling into IN than the others. With the
+routes equal, every unit gets the same fraction, and the high range loses
+that difference. The margin to 9.7 is 0.019. ENC at ss_hot rises by 36 e,
+from the larger upper legs of the idle units, which hang on IN in the high
+range, and from their plates.
