@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 
 CONFIG     := signoff/sitka.toml
 CSA_CONFIG := signoff/csa.toml
-BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop power function range gate tau headroom startup model
+BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop servo_loop power function range gate tau headroom startup model
 
 .PHONY: schematic characteristics all channel python-packages plot-packages test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate records plots $(BENCHES)
 
@@ -89,13 +89,13 @@ nodeset:
 	python3 -m sitka.nodeset build/signoff/extra.sim.opdump/spec/opdump/ss_cold/run.log
 
 # The crossing corners of benches/crossings.toml, outside CI: each block's
-# shortest bench (CSA loop, buffer loop, replica gate, discharge tau, power,
-# test-pulse function) and hold, recovery and startup. doc/crossings.rst keeps
-# the results; a miss does not stop the others.
+# shortest bench (CSA loop, buffer loop, replica servo loop, replica gate,
+# discharge tau, power, test-pulse function) and hold, recovery and startup.
+# doc/crossings.rst keeps the results; a miss does not stop the others.
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossings: layout
-	-signoff sim benches/crossings.toml loop buffer_loop gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
+	-signoff sim benches/crossings.toml loop buffer_loop servo_loop gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
 
 # Highest rate of full-scale events of one sign that hold and recovery
 # tolerate, outside CI: a train of eight events at each period, both signs and

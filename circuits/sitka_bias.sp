@@ -2,7 +2,7 @@
 * sitka_bias.sp: bias lines and discharge gate replica
 * ------------------------------------------------------------------------------
 
-.subckt sitka_bias VDD VSS IBIAS VREF RESET PTAIL NSINK NCAS PCAS BN BP VGATE SENSE TRACK VRES
+.subckt sitka_bias VDD VSS IBIAS VREF RESET PTAIL NSINK NCAS PCAS BN BP VGATE SENSE TRACK VRES SOUT R_PG
 
 * ------------------------------------------------------------------------------
 * RESET buffer
@@ -86,24 +86,56 @@ xf_ns_c5 VSS    NSINK  VSS  VSS  sg13_hv_nmos w=100u  l=10u   ng=10
 * Discharge gate replica
 * ------------------------------------------------------------------------------
 
-* Beta multiplier on the element geometry. A and B use the element's own
-* 0.3 um by 10 um channel, so R_element follows the rppd resistor alone.
-xr_pb    r_pg   r_pg   VDD  VDD  sg13_hv_pmos w=10u   l=10u   ng=1   ; long, weak inversion
+* VGATE diode on the servo line r_pg
 xr_pa    VGATE  r_pg   VDD  VDD  sg13_hv_pmos w=10u   l=10u   ng=1   ; needs 0.1 V at 3.0 V
 xr_a     VGATE  VGATE  VREF VSS  sg13_hv_nmos w=0.6u  l=10u   ng=2   ; 44 times the element beta
-xr_b     r_pg   VGATE  r_s  VSS  sg13_hv_nmos w=2.4u  l=10u   ng=8   ; K = 4
-xr_r     r_s    VREF   VSS       rppd         w=0.5u  l=173.1u b=7  ; 715 kohm, sets 29.9 Mohm at tt
 xr_hold  VGATE  VREF             cap_cmim     w=58u   l=58u         ; 5 pF against RESET kicks
 
-* Start-up of the replica. r_x is pulled up by a small BP-derived current and
-* pulled to VREF once device S, a copy of A, sees VGATE near its level. The
-* pull-down on r_pg returns to VREF so that it has no drive in operation.
-xr_su1   r_x    BP     r_u1 VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1   ; four in series for tens of nA
-xr_su2   r_u1   BP     r_u2 VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1
-xr_su3   r_u2   BP     r_u3 VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1
-xr_su4   r_u3   BP     VDD  VDD  sg13_hv_pmos w=0.3u  l=10u   ng=1
-xr_ss    r_x    VGATE  VREF VSS  sg13_hv_nmos w=1.2u  l=10u   ng=4   ; twice A, outruns the pull-up
-xr_st    r_pg   r_x    VREF VSS  sg13_hv_nmos w=1u    l=1u    ng=1   ; strong pull-down
+* ------------------------------------------------------------------------------
+* Conductance servo
+* ------------------------------------------------------------------------------
+
+* The servo holds a replica of 440 element conductances at IBIAS / 10 with
+* V_R across it, so the element follows V_R / IBIAS and not rppd. The replica
+* spans VREF - V_R to VREF, and its gate diode has its source at the middle
+* tap, so its mid-channel overdrive equals the element's at VREF and the
+* body effect's linear term cancels. VGATE sits outside the loop.
+
+* VREF taps
+xs_r1    VREF   s_mid  VSS       rppd         w=0.5u  l=33u   b=0   ; one segment
+xs_r2    s_mid  s_low  VSS       rppd         w=0.5u  l=33u   b=0   ; one segment
+xs_r3    s_low  VSS    VSS       rppd         w=0.5u  l=33u   b=36  ; 37 segments, V_R = 0.0496 VREF, 2.0 uA
+
+* replica and its gate
+xs_rep   VREF   s_gate s_bot VSS sg13_hv_nmos w=6u    l=10u   ng=20  ; 20 element devices in parallel
+xs_pg    s_gate r_pg   VDD  VDD  sg13_hv_pmos w=5u    l=10u   ng=1   ; half of xr_pa
+xs_ga    s_gate s_gate s_gm VSS  sg13_hv_nmos w=0.6u  l=10u   ng=2   ; xr_a twice as long at half its current, 88 nA into the tap
+xs_gb    s_gm   s_gate s_mid VSS sg13_hv_nmos w=0.6u  l=10u   ng=2
+
+* Replica current, a tenth of IBIAS. Ten BN units in series match the input
+* diode at every corner.
+xs_kc    s_bot  NCAS   s_k0 VSS  sg13_hv_nmos w=20u   l=0.5u  ng=2   ; xin_c density
+xs_k1    s_k0   IBIAS  s_k1 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k2    s_k1   IBIAS  s_k2 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k3    s_k2   IBIAS  s_k3 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k4    s_k3   IBIAS  s_k4 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k5    s_k4   IBIAS  s_k5 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k6    s_k5   IBIAS  s_k6 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k7    s_k6   IBIAS  s_k7 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k8    s_k7   IBIAS  s_k8 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k9    s_k8   IBIAS  s_k9 VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+xs_k10   s_k9   IBIAS  VSS  VSS  sg13_hv_nmos w=4u    l=2u    ng=1
+
+* Error amplifier. s_bot drives the diode side, so SOUT falls and the replica
+* gate rises when the replica conducts too little. SOUT drives r_pg, whose
+* 7 to 11 pF of PMOS gates are the dominant pole. There is no state without
+* current: with r_pg at VDD the replica is off, s_bot falls and SOUT pulls
+* r_pg down.
+xs_t     s_tail IBIAS  VSS  VSS  sg13_hv_nmos w=1u    l=10u   ng=1   ; about 0.5 uA, sets the loop bandwidth
+xs_i1    s_o1   s_bot  s_tail VSS sg13_hv_nmos w=20u  l=5u    ng=2   ; large, the offset enters as offset / V_R
+xs_i2    SOUT   s_low  s_tail VSS sg13_hv_nmos w=20u  l=5u    ng=2
+xs_l1    s_o1   s_o1   VDD  VDD  sg13_hv_pmos w=20u   l=10u   ng=2   ; near the VSG of r_pg
+xs_l2    SOUT   s_o1   VDD  VDD  sg13_hv_pmos w=20u   l=10u   ng=2
 
 * ------------------------------------------------------------------------------
 * Replica boost during RESET

@@ -6,7 +6,7 @@
 * probe. sitka_channel closes both loops with plain nets.
 
 .subckt sitka_core VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL AOUT FOUT BUFFB
-xbias  VDD VSS IBIAS VREF RESET ptail nsink ncas pcas bn bp vgate FOUT track vres sitka_bias
+xbias  VDD VSS IBIAS VREF RESET ptail nsink ncas pcas bn bp vgate FOUT track vres r_pg r_pg sitka_bias
 xcsa   VDD VSS IN AOUT FOUT VREF LOWRANGE RESET ptail nsink ncas pcas vgate track vres sitka_csa
 xinj   VDD VSS TP VCAL VREF IN sitka_inject
 xbuf   VDD VSS AOUT BUFFB OUT bn bp sitka_buffer

@@ -8,7 +8,8 @@
 #
 # The hints are written from one converged operating point, the RESET-high,
 # low-range point at ss_cold (3.0 V), printed by the bench benches/opdump.sp with
-# `print all`. A node within 0.9 V of VDD is written relative to {vdd}. The
+# `print all`. A node within 0.9 V of VDD is written relative to {vdd}, except
+# the replica level and the gates, which follow VREF. The
 # nodes that RESET, LOWRANGE or the RESET boost switch are written as
 # expressions of the deck parameters ns_reset and ns_low (0 or 1), which each
 # bench sets to the state of its first operating point.
@@ -22,7 +23,7 @@ import sys
 from sitka import InputError, read_text
 
 SOURCE_VDD = 3.0          # supply of the corner the hints come from
-NEAR_VDD = 0.9            # nodes this close to VDD follow it
+NEAR_VDD = 0.9            # other nodes this close to VDD follow it
 
 # nodes held by the benches' own sources
 DRIVEN = {"vdd", "eq", "lkout", "lkin", "vrefs", "reset", "lowrange", "tp", "vcal"}
@@ -35,6 +36,12 @@ LOW_LOW = ["xcsa.lrb"]
 
 # nodes of the nine switched units, held at VSS in the high range
 IDLE = re.compile(r"xcsa\.gate[1-9]$")
+
+# Nodes at the replica level follow VREF plus a threshold, not VDD. Written
+# relative to VDD, they start 0.6 V high at 3.6 V, and Newton then finds no
+# point for the conductance servo.
+REPLICA = {"vgate", "track", "xbias.z0", "xbias.z1", "xbias.xr_hold.1", "xbias.s_gate", "xbias.bng",
+           *(f"xcsa.gate{unit}" for unit in range(10))}
 
 CORE = "xchan.xcore."
 
@@ -82,6 +89,7 @@ def level(volts):
 def hint(name, volts):
     """The hint of one node, as the text after the equals sign."""
     local = name[len(CORE):] if name.startswith(CORE) else None
+    fixed = f"{volts:.3f}"
     if local in RESET_HIGH:
         return "{ns_reset*vdd}"
     if local in RESET_LOW:
@@ -93,9 +101,11 @@ def hint(name, volts):
     if local == "xbias.bpg":              # boost PMOS gate, at VDD when off
         return f"{{ns_reset > 0.5 ? vdd-{SOURCE_VDD - volts:.3f} : vdd}}"
     if local == "xbias.bng":              # boost NMOS gate, at VSS when off
-        return f"{{ns_reset*(vdd-{SOURCE_VDD - volts:.3f})}}"
+        return f"{{ns_reset*{fixed}}}"
     if local is not None and IDLE.match(local):
-        return f"{{ns_low*(vdd-{SOURCE_VDD - volts:.3f})}}"
+        return f"{{ns_low*{fixed}}}"
+    if local in REPLICA:
+        return fixed
     return level(volts)
 
 

@@ -24,7 +24,7 @@ def written():
 
 
 def test_levels_near_the_supply_follow_vdd(written):
-    assert written["xchan.xcore.vgate"] == "{vdd-0.430}"
+    assert written["xchan.xcore.xbias.bpg"].endswith("vdd-0.838 : vdd}")
     assert written["in"] == "1.351"
     assert written["xchan.xcore.vres"] == "1.760"
 
@@ -34,12 +34,17 @@ def test_reset_and_range_logic_follow_the_state(written):
     assert written["xchan.xcore.xbias.rstb"] == "{(1-ns_reset)*vdd}"
     assert written["xchan.xcore.xcsa.lr"] == "{ns_low*vdd}"
     assert written["xchan.xcore.xbias.bpg"] == "{ns_reset > 0.5 ? vdd-0.838 : vdd}"
-    assert written["xchan.xcore.xbias.bng"] == "{ns_reset*(vdd-0.430)}"
+    assert written["xchan.xcore.xbias.bng"] == "{ns_reset*2.570}"
 
 
 def test_idle_units_sit_at_vss_in_the_high_range(written):
-    assert written["xchan.xcore.xcsa.gate3"] == "{ns_low*(vdd-0.430)}"
-    assert written["xchan.xcore.xcsa.gate0"] == "{vdd-0.430}"
+    assert written["xchan.xcore.xcsa.gate3"] == "{ns_low*2.570}"
+
+
+def test_replica_levels_do_not_follow_vdd(written):
+    # 2.570 V at 3.0 V, and about the same at 3.6 V
+    assert written["xchan.xcore.vgate"] == "2.570"
+    assert written["xchan.xcore.xcsa.gate0"] == "2.570"
 
 
 def test_inside_the_csa_only_its_own_level_is_hinted(written):

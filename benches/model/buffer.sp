@@ -6,7 +6,7 @@
 
 .include ../common.inc
 
-xbias  vdd 0 ibias vref 0 ptail nsink ncas pcas bn bp vgate vref track vres sitka_bias
+xbias  vdd 0 ibias vref 0 ptail nsink ncas pcas bn bp vgate vref track vres r_pg r_pg sitka_bias
 xbuf   vdd 0 inp out out bn bp sitka_buffer
 vinp   inp   0 dc 1.35 ac 1
 vq     eq    0 0
