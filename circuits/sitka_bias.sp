@@ -146,7 +146,7 @@ xs_l2    SOUT   s_o1   VDD  VDD  sg13_hv_pmos w=20u   l=10u   ng=2
 * The boost follows RESET through an RC delay, so it turns off after the CSA
 * has opened the gate ties.
 xbd_r    rst    rdl    VSS       rhigh        w=0.5u  l=50u   b=9   ; 1.5 Mohm
-xbd_c    rdl    VSS    cap_cmim  w=36u l=36u                        ; 2 pF, 3 us with the resistor
+xbd_c    rdl    VSS    cap_cmim  w=46u l=46u                        ; 3.2 pF, 4.8 us with the resistor, 2.6 us after the ties at ff_hot
 xbd_n1   rdb    rdl    VSS  VSS  sg13_hv_nmos w=0.5u  l=2u    ng=1  ; long, little crowbar current on the slow ramp
 xbd_p1   rdb    rdl    VDD  VDD  sg13_hv_pmos w=1u    l=2u    ng=1
 xbd_n2   rds    rdb    VSS  VSS  sg13_hv_nmos w=1u    l=0.45u ng=1  ; minimum logic, sharpens the edge

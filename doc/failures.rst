@@ -647,3 +647,124 @@ temporary folder and removes it after loading, and the three fault builds
 run ``make layout`` side by side, so one build removed the file that another
 was loading. Every KLayout run of the Makefile now gets its own temporary
 folder under build/tmp.
+
+23 Time constant from the bench current
+=======================================
+
+The rppd beta multiplier set the replica's conductance by an rppd resistor,
+so the discharge time constant followed rppd times the MIM and spread 1.55
+times over the corners (24.1 to 37.5 µs in the high range, tau bench,
+extracted CSA, sign-off run of the README), with hold short at ff_cold. The
+multiplier and its start-up branch are replaced by a servo that drives
+r_pg, the line that VGATE's diode xr_a, the RESET boost, the TRACK diodes and
+the VRES sink already copy.
+
+The servo holds a replica of 20 element devices in parallel (440 element
+conductances) at a tenth of IBIAS, from a stack of ten BN units, with V_R
+across it. V_R is 0.0496 of VREF from an rppd divider, 67 mV. The replica
+spans VREF - V_R to VREF, and its gate comes from its own copy of xr_a at
+xr_a's current density with its source at the divider's middle tap, so its
+mid-channel overdrive equals the element's at VREF and the body effect's
+linear term cancels. An NMOS-input error amplifier of 0.5 µA compares the
+replica's lower end with the VREF - V_R tap and drives r_pg, whose PMOS gates
+(7 to 11 pF) set the dominant pole. VGATE is outside the loop. The element's
+conductance is then IBIAS / (4400 V_R), so the time constant follows the MIM,
+VREF and the bench current only. sitka_bias brings the amplifier output SOUT
+and r_pg out as pins, joined in sitka_core, so that benches/servo_loop.sp
+can break the loop with Tian's probe.
+
+Every figure below ran on branch wt-bias with ``signoff sim
+signoff/sitka.toml``, the CSA extracted and the other cells from their
+schematics.
+
+Attempt 1: the servo as above with V_R at 0.0483 of VREF (xs_r3 with 37
+bends). The operating point with the old hints did not converge by Newton
+at 3.6 V. The hints of VGATE, TRACK, the gates and the replica's own gate
+were written relative to VDD, because they sit within 0.9 V of it at 3.0 V,
+so at 3.6 V they started 0.6 V high and the error amplifier saturated.
+``python3 -m sitka.nodeset`` now writes those nodes as plain levels, and
+the tau bench converged by Newton at the five corners. The time constant was
+3 % shorter than before at tt (29.5 against 30.4 µs). Kept, with V_R raised.
+
+Attempt 2: V_R raised to 0.0496 of VREF (xs_r3 with 36 bends). The tau bench
+gives the time constants below in µs, before (sign-off run of the README,
+tt only and the range over the corners) and with each attempt.
+
+==========  ===========  ===========  ===========
+Corner      Before       Attempt 1    Attempt 2
+            high / low   high / low   high / low
+==========  ===========  ===========  ===========
+tt          30.4 / 29.1  29.5 / 28.3  30.4 / 29.0
+ss_cold                  32.2 / 30.8  33.1 / 31.6
+ss_hot                   32.0 / 30.8  32.9 / 31.6
+ff_cold                  26.9 / 25.6  27.7 / 26.3
+ff_hot                   26.8 / 25.7  27.6 / 26.4
+Spread      1.55         1.20         1.20
+==========  ===========  ===========  ===========
+
+The servo's phase margins and unity-gain frequencies from the servo_loop
+bench (attempt 2) are listed below. The DC loop gain is 50 to 54 dB, and the
+servo leaves the replica's lower end within 51 µV of its tap (0.08 % of
+V_R).
+
+==========  ===================  ===================
+Corner      RESET high           RESET low
+==========  ===================  ===================
+tt          80.4 deg, 47 kHz     75.9 deg, 67 kHz
+ss_cold     77.5 deg, 64 kHz     71.8 deg, 91 kHz
+ss_hot      83.2 deg, 32 kHz     79.9 deg, 47 kHz
+ff_cold     76.1 deg, 69 kHz     70.0 deg, 98 kHz
+ff_hot      82.3 deg, 36 kHz     78.6 deg, 52 kHz
+==========  ===================  ===================
+
+The other rows of attempt 2 are given below, before and with the servo.
+
+=====================================  ===============  ==================
+Row and corner                         Before           Attempt 2
+=====================================  ===============  ==================
+startup at ss_hot                      124.1 µs         112.5 µs
+startup at ss_cold                     123.9 µs         113.5 µs
+gate_error_op at tt, ff_hot            -0.28, -0.69 mV  -0.27, -0.82 mV
+gate_error_reset at tt, ff_hot         -0.68, -0.85 mV  -0.78, -1.09 mV
+range_change at tt, ss_hot             0.17, 0.38 %FS   0.10, 0.15 %FS
+baseline, worst corner                 34.0 mV          30.4 mV (tt)
+tau_high_mismatch at tt                29.3 to 32.1 µs  29.6 to 32.2 µs
+tau_low_mismatch at tt                 28.1 to 30.8 µs  28.4 to 30.6 µs
+baseline_mismatch at tt                0.4 to 35.4 mV   -0.3 to 36.0 mV
+recovery at ss_cold                    0.91 %FS         0.55 %FS
+hold at ff_cold                        88.15 %          89.09 %
+=====================================  ===============  ==================
+
+All 20 mismatch samples (``--samples 20``) converge by Newton.
+
+In the startup bench the bias, replica and gate nodes settle within 1 % at
+17.5 to 21.0 µs after the supply ramp, so the servo starts with RESET still
+high. With r_pg at VDD the replica carries no current, its lower end falls
+and the amplifier pulls r_pg down, so the servo has no stable state without
+current. The startup transient's first point, with every source at 0 V, is
+found by dynamic gmin stepping at ss_cold and ss_hot, while the reference
+operating point converges by Newton. The channel draws 1.02 µA from VREF
+with RESET low and returns 0.70 µA into it with RESET high, when the boost
+diodes add their current (opdump bench of benches/extra.toml, tt, high
+range).
+
+Attempt 3: the RESET order. A copy of the gate bench's deck, run by hand at
+tt, ff_hot and ff_cold in the low range, measured the time from the CSA's
+RSTB edge, which opens the gate ties, to the boost's turn-off. With the 2 pF
+delay capacitor the boost turned off only 1.59 µs after the ties at ff_hot,
+with the servo and with the beta multiplier alike, because the rhigh and
+MIM of the delay both sit at their low corner there. xbd_c grows to 3.2 pF.
+The boost then turns off 4.36 µs (tt), 2.57 µs (ff_hot) and 3.58 µs
+(ff_cold, the ff_hot deck at -40 C) after the ties. The gate rows at tt and
+ff_hot do not move (within 1 µV), startup gives 112.7 µs at ss_hot and
+113.6 µs at ss_cold, and range_change 0.10 %FS at tt and 0.15 %FS at ss_hot.
+Kept.
+
+The tau, servo_loop, hold and recovery benches and the mismatch samples ran
+before attempt 3, which changes only the boost's turn-off delay, and were not
+run again.
+
+Status: the tau, baseline, gate, startup and range rows are met at the
+corners run, and the boost turns off at least 2 µs after the ties at the
+corners run. Hold at ff_cold rises by 0.9 % but stays on
+``signoff/pending``.
