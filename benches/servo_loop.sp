@@ -23,13 +23,13 @@
 * Channel with the servo loop brought out
 * ------------------------------------------------------------------------------
 
-* sitka_core with SOUT and r_pg apart. The probe sits inside, so every net
-* keeps its name in the channel and its hint.
-.subckt servo_core VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL
-xbias  VDD VSS IBIAS VREF RESET ptail nsink ncas pcas bn bp vgate csaout track vres sout r_pg sitka_bias
-xcsa   VDD VSS IN csaout csaout VREF LOWRANGE RESET ptail nsink ncas pcas vgate track vres sitka_csa
+* sitka_core with SOUT and r_pg apart. The probe sits inside, so r_pg keeps
+* its name and its hint.
+.subckt servo_core VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL AOUT FOUT
+xbias  VDD VSS IBIAS VREF RESET ptail nsink ncas pcas bn bp vgate FOUT track vres sout r_pg sitka_bias
+xcsa   VDD VSS IN AOUT FOUT VREF LOWRANGE RESET ptail nsink ncas pcas vgate track vres sitka_csa
 xinj   VDD VSS TP VCAL VREF IN sitka_inject
-xbuf   VDD VSS csaout OUT OUT bn bp sitka_buffer
+xbuf   VDD VSS AOUT OUT OUT bn bp sitka_buffer
 
 * Tian probe
 vi     r_pg  sout  dc 0 ac 0
@@ -37,7 +37,7 @@ ii     0     r_pg  dc 0 ac 0
 .ends servo_core
 
 .subckt servo_channel VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL
-xcore  VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL servo_core
+xcore  VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL csaout csaout servo_core
 .ends servo_channel
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal servo_channel
