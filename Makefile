@@ -8,7 +8,7 @@ CONFIG     := signoff/sitka.toml
 CSA_CONFIG := signoff/csa.toml
 BENCHES := leakage gain ratio noise inl recovery hold loop buffer_loop servo_loop power function range gate tau fraction headroom startup model
 
-.PHONY: schematic characteristics all channel python-packages plot-packages test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate records plots $(BENCHES)
+.PHONY: schematic characteristics all channel python-packages plot-packages test signoff check noise-table layout layout-plot nodeset headroom-schematic crossings event-rate restorer records plots $(BENCHES)
 
 all: channel
 
@@ -89,13 +89,14 @@ nodeset:
 	python3 -m sitka.nodeset build/signoff/extra.sim.opdump/spec/opdump/ss_cold/run.log
 
 # The crossing corners of benches/crossings.toml, outside CI: each block's
-# shortest bench (CSA loop, buffer loop, replica servo loop, replica gate,
-# discharge tau, power, test-pulse function) and hold, recovery and startup.
+# shortest bench (CSA loop, buffer loop, replica servo loop, bootstrap
+# fraction, replica gate, discharge tau, power, test-pulse function) and
+# hold, recovery and startup.
 # doc/crossings.rst keeps the results; a miss does not stop the others.
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossings: layout
-	-signoff sim benches/crossings.toml loop buffer_loop servo_loop gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
+	-signoff sim benches/crossings.toml loop buffer_loop servo_loop fraction gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0
 
 # The rated event rate, outside CI: full-scale events of one sign every 50 us
 # in the high range for 25 ms, over three restorer time constants, both
@@ -104,7 +105,15 @@ crossings: layout
 EVENT_CORNERS := ff_cold,ss_cold
 
 event-rate: layout
-	-signoff sim benches/extra.toml events --corner $(EVENT_CORNERS) --at period=50u --at sign=-1,1 --at range=0 -j 2
+	-signoff sim benches/extra.toml events --corner $(EVENT_CORNERS) --at period=50u --at sign=-1,1 --at range=0 -j 4
+
+# Unit 0's restorer current over a full-scale event of each sign in the high
+# range, outside CI, at the corners that bound the restorer (README, section
+# 2). A corner takes about 5 min of CPU.
+RESTORER_CORNERS := ff_cold,ss_cold
+
+restorer: layout
+	-signoff sim benches/extra.toml restorer --corner $(RESTORER_CORNERS) -j 2
 
 # drawn CSA core; the GDS stays in build/
 # The kit's PCell library writes preprocessed modules under a fixed name in

@@ -27,7 +27,8 @@ STEP_SPREAD_MAX_PCT = 5.0
 
 # columns of events.dat
 COLUMNS = ("time", "out", "gate", "vgate", "fout", "vref")
-GATE_FRACTION = 0.5
+# the restorer's target VGATE + 0.525 (FOUT - VREF), TRACK's built slope
+GATE_FRACTION = 0.525
 
 # ------------------------------------------------------------------------------
 # Inputs
@@ -55,7 +56,7 @@ def read_run(folder):
     columns = dict(zip(COLUMNS, table.T))
     wave = measure.read_waveform_columns(path, columns["time"], columns["out"])
 
-    # gate minus the restorer's target, VGATE + 0.5 (FOUT - VREF)
+    # gate minus the restorer's target
     offset = columns["gate"] - columns["vgate"] - GATE_FRACTION * (columns["fout"] - columns["vref"])
     gate = measure.Waveform(str(path), columns["time"], offset)
     return wave, gate
@@ -110,7 +111,7 @@ def train(folder):
     # The offset reached is read after the train, with FOUT back at its
     # baseline, against the one before the first event. Its drift over the
     # last restorer time constant is read just before two events, at the
-    # same point of the period, because a bootstrap fraction off 0.5 times
+    # same point of the period, because a bootstrap fraction off the target's slope times
     # the piled-up FOUT would otherwise enter the reading.
     before = FIRST_EVENT_S - measure.BASELINE_LEAD_S
     gate_start = gate.at(before, "gate offset")
