@@ -38,8 +38,10 @@ def read_run(folder, sign):
     if len(table) != expected:
         raise InputError(f"{path}: {len(table)} operating points of the copy, against {expected:g} time points")
     time, current = table[:, 0], table[:, 1]
-    if np.any(np.diff(time) <= 0):
-        raise InputError(f"{path}: time does not rise")
+    # ngspice repeats a time point at a breakpoint, and echo prints six
+    # digits, so equal times are kept and add nothing to the integral
+    if np.any(np.diff(time) < 0):
+        raise InputError(f"{path}: time falls")
     if time[0] >= CHARGE_AT_S or time[-1] <= CHARGE_AT_S + EDGE_S:
         raise InputError(f"{path}: run from {time[0]:.4g} to {time[-1]:.4g} s does not span the event")
     return time, current

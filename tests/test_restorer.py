@@ -65,3 +65,23 @@ def test_a_run_that_misses_the_event_is_an_error(tmp_path):
 def test_a_missing_file_is_an_error(tmp_path):
     with pytest.raises(InputError, match="not found"):
         restorer.figures(tmp_path)
+
+
+def test_a_repeated_time_point_is_kept(tmp_path):
+    time, current = run()
+    index = int(np.searchsorted(time, 10e-6))
+    time = np.insert(time, index, time[index])
+    current = np.insert(current, index, current[index])
+    write(tmp_path, 1, time, current)
+    write(tmp_path, -1, time, current)
+    figures = restorer.figures(tmp_path)
+    assert figures["edge_peak_falling_pa"] == pytest.approx(5000.5)
+
+
+def test_time_that_falls_is_an_error(tmp_path):
+    time, current = run()
+    time[30], time[31] = time[31], time[30]
+    write(tmp_path, 1, time, current)
+    write(tmp_path, -1, time, current)
+    with pytest.raises(InputError, match="time falls"):
+        restorer.figures(tmp_path)
