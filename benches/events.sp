@@ -60,7 +60,9 @@ set wr_singlescale
 set wr_vecnames = false
 save v(out) v(xchan.xcore.xcsa.gate0) v(xchan.xcore.vgate) v(xchan.csaout) v(vref)
 let tstop = train_end + 211e-6
-tran 50n $&tstop 0 2u
+* A 1 us step limit: with 2 us, ff_cold stopped at the second event (60 us)
+* on a time step of 2.5e-18 s, in both signs.
+tran 50n $&tstop 0 1u
 wrdata events.dat v(out) v(xchan.xcore.xcsa.gate0) v(xchan.xcore.vgate) v(xchan.csaout) v(vref)
 echo "$&period $&full_range $&count" > events_setup.txt
 .endc
