@@ -99,13 +99,14 @@ crossings: layout
 	-signoff sim benches/crossings.toml loop buffer_loop servo_loop fraction gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0 -j 3
 
 # The rated event rate, outside CI: full-scale events of one sign every 50 us
-# in the high range for 25 ms, over three restorer time constants, both
-# signs, at the corners that bound the discharge (README, operating
-# conditions). A run took about 20 min of CPU at tt.
+# and every 100 us in the high range for 25 ms, over three restorer time
+# constants, both signs, at the corners that bound the discharge (README,
+# operating conditions). A run took about 20 min of CPU at ss_cold.
 EVENT_CORNERS := ff_cold,ss_cold
+EVENT_PERIODS := 50u,100u
 
 event-rate: layout
-	-signoff sim benches/extra.toml events --corner $(EVENT_CORNERS) --at period=50u --at sign=-1,1 --at range=0 -j 4
+	-signoff sim benches/extra.toml events --corner $(EVENT_CORNERS) --at period=$(EVENT_PERIODS) --at sign=-1,1 --at range=0 -j 6
 
 # Unit 0's restorer current over a full-scale event of each sign in the high
 # range, outside CI, at the corners that bound the restorer (README, section
