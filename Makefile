@@ -83,10 +83,14 @@ noise-table:
 	python3 -m sitka.noise_table table build/noise_table/tt build/noise_table/ss_hot --output doc/noise_table.rst
 
 # operating-point hints of every bench (benches/nodeset.inc), written from the
-# RESET-high, low-range operating point at ss_cold on the schematic
+# RESET-high, low-range operating point at ss_cold on the schematic, each
+# level moving with the supply by its slope between 3.0 and 3.6 V at ff_cold
 nodeset:
 	signoff sim benches/extra.toml opdump --corner ss_cold --schematic
-	python3 -m sitka.nodeset build/signoff/extra.sim.opdump/spec/opdump/ss_cold/run.log
+	signoff sim benches/extra.toml opdump --corner ff_cold --schematic --at vdd=3.0,3.6 --out build/signoff/nodeset_supply
+	python3 -m sitka.nodeset build/signoff/extra.sim.opdump/spec/opdump/ss_cold/run.log \
+		--supply build/signoff/nodeset_supply/spec/opdump/ff_cold_vdd_3.0/run.log \
+		build/signoff/nodeset_supply/spec/opdump/ff_cold_vdd_3.6/run.log
 
 # The crossing corners of benches/crossings.toml, outside CI: each block's
 # shortest bench (CSA loop, buffer loop, replica servo loop, bootstrap

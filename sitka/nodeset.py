@@ -8,13 +8,17 @@
 #
 # The hints are written from one converged operating point, the RESET-high,
 # low-range point at ss_cold (3.0 V), printed by the bench benches/opdump.sp with
-# `print all`. A node within 0.9 V of VDD is written relative to {vdd}, except
-# the replica level and the gates, which follow VREF. The
+# `print all`. With --supply, two more listings of one corner's point at 3.0
+# and 3.6 V give each node's slope against the supply, and its hint follows
+# the supply by that slope: the hints written against VDD alone missed the
+# PMOS bias lines at 3.6 V by 0.6 V, and Newton then found no point at ss,
+# 3.6 V and -40 C. Without it, a node within 0.9 V of VDD is written relative
+# to {vdd}, except the replica level and the gates, which follow VREF. The
 # nodes that RESET, LOWRANGE or the RESET boost switch are written as
 # expressions of the deck parameters ns_reset and ns_low (0 or 1), which each
 # bench sets to the state of its first operating point.
 #
-#   python3 -m sitka.nodeset LOG [--output benches/nodeset.inc]
+#   python3 -m sitka.nodeset LOG [--supply LOW HIGH] [--output benches/nodeset.inc]
 
 import argparse
 import re
@@ -24,6 +28,8 @@ from sitka import InputError, read_text
 
 SOURCE_VDD = 3.0          # supply of the corner the hints come from
 NEAR_VDD = 0.9            # other nodes this close to VDD follow it
+SUPPLY_SPAN = 0.6         # 3.0 to 3.6 V, between the two supply points
+MOVES = 0.03              # a node that moves less over the span keeps one level
 
 # nodes held by the benches' own sources
 DRIVEN = {"vdd", "eq", "lkout", "lkin", "vrefs", "reset", "lowrange", "tp", "vcal"}
@@ -86,10 +92,19 @@ def level(volts):
     return f"{volts:.3f}"
 
 
-def hint(name, volts):
-    """The hint of one node, as the text after the equals sign."""
+def follow(volts, slope):
+    """A level that moves with the supply by slope volts per volt."""
+    if abs(slope * SUPPLY_SPAN) < MOVES:
+        return f"{volts:.3f}"
+    return f"{{{volts:.3f}{slope:+.3f}*(vdd-{SOURCE_VDD:.1f})}}"
+
+
+def hint(name, volts, slope=None):
+    """The hint of one node, as the text after the equals sign. With a slope,
+    the node's level follows the supply by it, in place of the rules of
+    level() and REPLICA."""
     local = name[len(CORE):] if name.startswith(CORE) else None
-    fixed = f"{volts:.3f}"
+    fixed = f"{volts:.3f}" if slope is None else follow(volts, slope)
     if local in RESET_HIGH:
         return "{ns_reset*vdd}"
     if local in RESET_LOW:
@@ -98,13 +113,15 @@ def hint(name, volts):
         return "{ns_low*vdd}"
     if local in LOW_LOW:
         return "{(1-ns_low)*vdd}"
+    bare = fixed.strip("{}")
     if local == "xbias.bpg":              # boost PMOS gate, at VDD when off
-        return f"{{ns_reset > 0.5 ? vdd-{SOURCE_VDD - volts:.3f} : vdd}}"
+        on = f"vdd-{SOURCE_VDD - volts:.3f}" if slope is None else bare
+        return f"{{ns_reset > 0.5 ? {on} : vdd}}"
     if local == "xbias.bng":              # boost NMOS gate, at VSS when off
-        return f"{{ns_reset*{fixed}}}"
+        return f"{{ns_reset*{bare}}}" if slope is None else f"{{ns_reset*({bare})}}"
     if local is not None and IDLE.match(local):
-        return f"{{ns_low*{fixed}}}"
-    if local in REPLICA:
+        return f"{{ns_low*{bare}}}" if slope is None else f"{{ns_low*({bare})}}"
+    if slope is not None or local in REPLICA:
         return fixed
     return level(volts)
 
@@ -114,8 +131,18 @@ def kept(name):
     return not name.startswith(CSA) or name[len(CSA):] in CSA_NETS
 
 
-def nodeset(point, source):
+def slopes(low, high):
+    """Volts per volt of supply of every node that two points at the supplies
+    SOURCE_VDD and SOURCE_VDD + SUPPLY_SPAN both hold."""
+    return {name: (high[name] - low[name]) / SUPPLY_SPAN for name in low if name in high}
+
+
+def nodeset(point, source, supply=None, supply_source=None):
     names = sorted(name for name in point if name not in DRIVEN and not name.endswith(".dt") and kept(name))
+    if supply is not None:
+        missing = [name for name in names if name not in supply]
+        if missing:
+            raise InputError(f"the supply points lack {len(missing)} nodes, first {missing[0]}")
     lines = [
         "* " + "-" * 78,
         "* nodeset.inc: operating-point start for every node of the channel",
@@ -125,19 +152,32 @@ def nodeset(point, source):
         f"* {source}. Do not edit by hand.",
         "* A bench defines ns_reset and ns_low (0 or 1) as the state of its first",
         "* operating point.",
-        "",
     ]
-    lines += [f".nodeset v({name})={hint(name, point[name])}" for name in names]
+    if supply is not None:
+        lines += [
+            "* Each level follows the supply by its slope between the same point at",
+            f"* {SOURCE_VDD:.1f} and {SOURCE_VDD + SUPPLY_SPAN:.1f} V at one corner, read from",
+            f"* {supply_source}.",
+        ]
+    lines += [""]
+    lines += [f".nodeset v({name})={hint(name, point[name], None if supply is None else supply[name])}"
+              for name in names]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="ngspice log with the `print all` listing")
+    parser.add_argument("--supply", nargs=2, metavar=("LOW", "HIGH"),
+                        help="listings of one corner's point at 3.0 and 3.6 V, for each node's supply slope")
     parser.add_argument("--output", default="benches/nodeset.inc")
     args = parser.parse_args(argv)
     try:
-        text = nodeset(read_point(args.log), args.log)
+        supply = supply_source = None
+        if args.supply:
+            supply = slopes(read_point(args.supply[0]), read_point(args.supply[1]))
+            supply_source = " and ".join(args.supply)
+        text = nodeset(read_point(args.log), args.log, supply, supply_source)
     except InputError as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1

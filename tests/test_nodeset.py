@@ -85,3 +85,39 @@ def test_a_garbled_value_is_refused(write):
     path = write("garbled.log", text.replace("= 2.290000000e-01", "= 2.29O"))
     with pytest.raises(InputError, match="fold1"):
         nodeset.read_point(path)
+
+
+@pytest.fixture
+def supplied(write):
+    # the same point at 3.0 and 3.6 V: bpg follows VDD, vres falls with it,
+    # the gates and fold1 stay
+    text = (CASES / "opdump_short.log").read_text()
+    high = (text.replace("vdd = 3.000000000e+00", "vdd = 3.600000000e+00")
+                .replace("bpg = 2.162000000e+00", "bpg = 2.762000000e+00")
+                .replace("vres = 1.760100000e+00", "vres = 1.540100000e+00")
+                .replace("fold1 = 2.290000000e-01", "fold1 = 2.390000000e-01"))
+    low = write("low.log", text)
+    high = write("high.log", high)
+    slopes = nodeset.slopes(nodeset.read_point(low), nodeset.read_point(high))
+    point = nodeset.read_point(CASES / "opdump_short.log")
+    return hints(nodeset.nodeset(point, "tests/cases/opdump_short.log", slopes, "low.log and high.log"))
+
+
+def test_with_supply_points_each_level_follows_its_slope(supplied):
+    assert supplied["xchan.xcore.vres"] == "{1.760-0.367*(vdd-3.0)}"
+    assert supplied["xchan.xcore.xbias.bpg"] == "{ns_reset > 0.5 ? 2.162+1.000*(vdd-3.0) : vdd}"
+    # under 30 mV over the span keeps one level
+    assert supplied["xchan.xcore.xcsa.fold1"] == "0.229"
+    assert supplied["xchan.xcore.vgate"] == "2.570"
+    assert supplied["xchan.xcore.xbias.bng"] == "{ns_reset*(2.570)}"
+    assert supplied["xchan.xcore.xcsa.gate3"] == "{ns_low*(2.570)}"
+    assert supplied["xchan.xcore.xbias.rst"] == "{ns_reset*vdd}"
+
+
+def test_supply_points_that_lack_a_node_are_refused(write):
+    text = (CASES / "opdump_short.log").read_text()
+    short = write("short.log", text.replace("xchan.xcore.xcsa.fold1 = 2.290000000e-01\n", ""))
+    slopes = nodeset.slopes(nodeset.read_point(short), nodeset.read_point(short))
+    point = nodeset.read_point(CASES / "opdump_short.log")
+    with pytest.raises(InputError, match="lack 1 nodes"):
+        nodeset.nodeset(point, "tests/cases/opdump_short.log", slopes, "short.log")
