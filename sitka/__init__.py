@@ -72,3 +72,23 @@ def read_table(path, columns):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def folder_main(prog, description, figures_of, argv=None):
+    # command line of a post script that reads one run folder
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog=f"python3 -m {prog}", description=description)
+    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise InputError("no folder given and SIGNOFF_DIR is not set")
+        figures = figures_of(folder)
+    except InputError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0

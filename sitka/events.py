@@ -7,14 +7,12 @@
 #
 #   python3 -m sitka.events [FOLDER]        (default $SIGNOFF_DIR)
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, print_figures, read_table, read_text
+from sitka import InputError, folder_main, read_table, read_text
 from sitka import pulse as measure
 
 FIRST_EVENT_S = 10e-6
@@ -145,20 +143,9 @@ def train(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sitka.events",
-                                     description="Figures of a full-scale event train from the events bench.")
-    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise InputError("no folder given and SIGNOFF_DIR is not set")
-        figures = train(folder)
-    except InputError as error:
-        print(f"sitka.events: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return folder_main("sitka.events",
+                       "Figures of a full-scale event train from the events bench.",
+                       train, argv)
 
 
 if __name__ == "__main__":

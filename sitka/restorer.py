@@ -10,14 +10,12 @@
 #
 #   python3 -m sitka.restorer [FOLDER]        (default $SIGNOFF_DIR)
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, print_figures, read_table, read_text
+from sitka import InputError, folder_main, read_table, read_text
 
 CHARGE_AT_S = 10e-6
 EDGE_S = 0.5e-6
@@ -79,20 +77,9 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sitka.restorer",
-                                     description="Restorer current over a full-scale event, from the restorer bench.")
-    parser.add_argument("folder", nargs="?", help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise InputError("no folder given and SIGNOFF_DIR is not set")
-        result = figures(folder)
-    except InputError as error:
-        print(f"sitka.restorer: error: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return folder_main("sitka.restorer",
+                       "Restorer current over a full-scale event, from the restorer bench.",
+                       figures, argv)
 
 
 if __name__ == "__main__":
