@@ -23,11 +23,12 @@ The main features are listed below.
   selected by a static pin.
 - Both ranges swing ±0.75 V about VREF (1.35 V) and drive the recorder's
   2 pF sample-and-hold through a unity-gain buffer.
-- 534 e rms high-range ENC at tt and 645 e at the worst corner (ss_hot) on a
+- 563 e rms high-range ENC at tt and 691 e at the worst corner (ss_hot) on a
   5 pF, 1 nA electrode, over 10 kHz to 1 MHz, with the CSA extracted.
 - Ten matched 1 pF feedback units, each with its own bootstrapped MOS
   discharge element, so both ranges share one discharge time constant
-  (24 to 38 µs over the corners) and the range ratio is set by the unit count.
+  (26 to 33 µs over the corners, set by the bench current, VREF and the MIM)
+  and the range ratio is set by the unit count.
 - Test-pulse injector with a 0.5 pF plate, and 3.07 mW from the supply.
 
 2 Block diagram
@@ -54,8 +55,9 @@ The cells and their files are listed below.
    * - sitka_bias
      - circuits/sitka_bias.sp
      - IBIAS mirror with cascodes, filtered bias lines with a RESET bypass,
-       constant-conductance replica of the discharge element referred to an
-       rppd resistor with a RESET boost, gate target TRACK and restorer bias
+       conductance servo holding a replica of the discharge element at a
+       tenth of IBIAS with an rppd fraction of VREF across it, VGATE diode
+       with a RESET boost, gate target TRACK and restorer bias
    * - sitka_csa
      - circuits/sitka_csa.sp, layout/sitka_csa.py
      - PMOS-input folded cascode, ten feedback units (MIM, bootstrapped NMOS
@@ -70,10 +72,34 @@ The cells and their files are listed below.
 
 A charge Q into IN steps the CSA output by -Q/C_f, and the unit's element
 then returns it to the baseline. The element is a 220 µm long hv NMOS stack
-in triode whose gate follows about half of the unit's output-side swing
+in triode whose gate follows about 0.52 of the unit's output-side swing
 through a capacitive divider, which cancels the body effect's even-order
-term, so both signs discharge alike to first order. Its DC gate level comes
-from a replica whose conductance tracks an rppd resistor.
+term, so both signs discharge alike to first order. The divider counts the
+element's gate capacitance and the drawn gate route, shielded by a plate on
+the unit's side node. With the CSA extracted, unit 0's fraction at 100 kHz
+is 0.516 (ff_cold) to 0.529 (ss_hot), 0.523 at tt, and TRACK follows the
+side node with a slope of 0.520 to 0.528 (fraction bench, CI run of section
+4).
+
+The element's DC gate level VGATE is a diode on the servo line r_pg. A servo
+holds a replica of 440 element conductances at a tenth of IBIAS with
+V_R = 0.0496 VREF across it, centred on the element's level, so the
+element's conductance follows IBIAS / V_R and the discharge time constant
+follows the MIM, VREF and the bench current. The high-range time constant
+spreads 1.20 times over the five corners (27.4 to 32.8 µs, tau bench, CSA
+extracted), against 1.55 with the rppd reference it replaces. The servo's
+phase margin is at least 70.0 deg with RESET low and 76.1 deg with RESET
+high (servo_loop bench, every corner).
+
+After RESET each gate is held by a subthreshold PMOS restorer towards
+TRACK, biased by VRES, which follows 0.68 to 0.71 of the side node. The
+restorer bench (``make restorer`` at commit aa1c915, extracted CSA, unit 0,
+high range) gives a rest current of 0.56 pA at ff_cold and 0.47 pA at
+ss_cold. During a full-scale event it carries more: about 6.1 nA for the
+100 ns edge of a falling OUT, while TRACK lags its divider, and up to 85 pA
+on the edge and 51 pA after it for a rising OUT at ss_cold. It moves at most
+0.97 fC onto the gate in one event, about 0.75 mV (doc/failures.rst section
+26.1).
 
 3 Pins and operating conditions
 ===============================
@@ -102,7 +128,8 @@ The pins of ``sitka_channel`` are listed below.
    * - VREF
      - analog in
      - 1.35 V
-     - Baseline, from a source of at most 100 Ω. About 2 µA is drawn
+     - Baseline, from a source of at most 100 Ω. The channel draws 1.02 µA
+       with RESET low and returns 0.70 µA with RESET high, at tt
    * - IBIAS
      - analog in
      - about 0.9 V
@@ -127,9 +154,13 @@ The pins of ``sitka_channel`` are listed below.
      - Test-pulse level, Q = 0.5 pF × (VCAL - VREF)
 
 The operating conditions are listed below. The event rate was measured by
-``make event-rate`` at tt with the CSA extracted (commit b824c76): trains of
-eight full-scale events every 50 µs held at least 90.3 % of each step, and
-every 35 µs the held share fell to 88.3 %.
+``make event-rate`` at commit c48eb1c with the CSA extracted: trains of
+25 ms of full-scale events of one sign in the high range at ff_cold and
+ss_cold. Every 100 µs the last event of each train held at least 90.72 %
+of its step and the residual 200 µs after the train was at most 0.42 %FS,
+with the gates within 5.8 mV of their target. Every 50 µs the held share
+fell to 88.65 % at ff_cold, and at ss_cold a train that drives OUT up left
+1.90 %FS.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +174,7 @@ every 35 µs the held share fell to 88.3 %.
    * - RESET after an overload
      - at least 60 µs
    * - Full-scale events of one sign
-     - at most 20 kHz (one every 50 µs) at tt
+     - at most 10 kHz (one every 100 µs)
    * - Supply
      - 3.0 to 3.6 V
    * - Temperature
@@ -205,12 +236,12 @@ at the corner, on the schematics or with the CSA extracted.
 
 .. include:: characteristics.rst
 
-Rows that miss their limit are kept on ``signoff/pending`` with their cause:
-the held share at ff_cold (against 90 %, doc/failures.rst sections 7 and 17).
-The two stretch rows, a range ratio within 1 % and an ENC
-of at most 500 e, are missed. The crossings of process, supply, temperature
-and passives are recorded in doc/crossings.rst, where the held share also
-misses at ss MOS with bcs passives at -40 C.
+Every binding row is met at every corner with the CSA extracted. The two
+headroom rows are read on the schematics only, and stay on
+``signoff/pending`` because the bench cannot probe the extracted CSA's
+renumbered devices. The two stretch rows, a range ratio within 1 % and an
+ENC of at most 500 e, are missed. The crossings of process, supply,
+temperature and passives are recorded in doc/crossings.rst.
 
 5 Typical curves
 ================
@@ -323,10 +354,8 @@ S_q = e_n² C_t² + i_n² / ω², and the output density is S_q times the square
 transfer.
 
 The terms and the model's figures at each corner are listed below, from
-``signoff sim signoff/sitka.toml model`` at the five corners on the circuit of
-commit 43b99e3 (CSA extracted), before the gate tie's dummy device was added.
-The CI run of commit a792996, which has it, gives an agreement of 0.71 to
-1.20 % and a model gain of 0.914 to 1.110 mV/fC.
+the model bench of the CI run of commit 46d3437 named in section 4 (CSA
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -338,58 +367,59 @@ The CI run of commit a792996, which has it, gives an agreement of 0.71 to
      - ff_cold
      - ff_hot
    * - Open-loop DC gain
-     - 2822
-     - 2753
-     - 2516
-     - 3145
-     - 2876
+     - 2821
+     - 2751
+     - 2513
+     - 3147
+     - 2877
    * - Gain-bandwidth product (MHz)
      - 143
      - 152
      - 110
      - 194
-     - 140
+     - 141
    * - C_f high / low range (pF)
-     - 0.986 / 9.82
-     - 1.083 / 10.78
-     - 1.083 / 10.78
-     - 0.890 / 8.86
-     - 0.890 / 8.86
+     - 0.997 / 9.87
+     - 1.093 / 10.84
+     - 1.093 / 10.83
+     - 0.901 / 8.91
+     - 0.901 / 8.91
    * - C_t high / low range (pF)
-     - 16.9 / 21.7
-     - 18.0 / 23.2
-     - 16.7 / 21.9
-     - 17.3 / 21.6
-     - 16.0 / 20.4
+     - 17.7 / 21.6
+     - 18.6 / 22.9
+     - 17.4 / 21.7
+     - 18.4 / 22.0
+     - 17.0 / 20.6
    * - Discharge time constant high / low (µs)
-     - 30.5 / 30.1
-     - 37.4 / 37.0
-     - 37.7 / 37.5
-     - 24.2 / 23.7
-     - 24.7 / 24.4
+     - 29.9 / 29.5
+     - 32.6 / 32.1
+     - 32.5 / 32.1
+     - 27.2 / 26.7
+     - 27.2 / 26.8
    * - High-range ENC from the model (e)
-     - 555
-     - 487
-     - 655
-     - 455
-     - 607
+     - 583
+     - 512
+     - 694
+     - 474
+     - 637
    * - High-range gain, model / transistors (mV/fC)
-     - 1.003 / 0.994
-     - 0.914 / 0.908
-     - 0.914 / 0.904
-     - 1.110 / 1.102
-     - 1.109 / 1.096
+     - 0.992 / 0.988
+     - 0.905 / 0.901
+     - 0.904 / 0.896
+     - 1.097 / 1.096
+     - 1.096 / 1.090
    * - Model against transistors (%)
-     - 0.82
-     - 0.71
-     - 1.09
-     - 0.74
-     - 1.19
+     - 0.34
+     - 0.42
+     - 0.96
+     - 0.08
+     - 0.58
 
 The model meets the specification's agreement of 3 % at every corner. Its
-ENC lies within 4 % of the noise bench's. The C_t of the high range is
+ENC lies within 6.3 % of the noise bench's (583 against 563 e at tt, 474
+against 446 e at ff_cold). The C_t of the high range is
 larger than the electrode, the unit and the input pair, because each of the
-nine idle units keeps its 0.5 pF upper divider leg from IN to its grounded
+nine idle units keeps its 0.57 pF upper divider leg from IN to its grounded
 gate. A unit MIM drawn 25 % large (tests/faults/unit_mim_large.patch) is
 caught by the model's gain row.
 
@@ -493,11 +523,13 @@ peers built for detectors of 90 pF and more.
 10 Open items
 =============
 
-``signoff/pending`` is the one list of what is not met. It holds the held
-share at ff_cold and at one crossing, the headroom rows on the extracted CSA (a limitation of the sign-off tool,
-met on the schematic), the midway share of the wire-plane model, the
-schematic's high-range ENC above 650 e at ss_hot, and the idle gates that are
-held at VSS rather than floated. Floating them through a biased subthreshold
+``signoff/pending`` is the one list of what is not met. It holds the
+headroom rows on the extracted CSA (a limitation of the sign-off tool, met
+on the schematic), the midway share of the wire-plane model, the
+schematic's high-range ENC above 650 e at ss_hot, the idle gates that are
+held at VSS rather than floated, the restorer's current during a
+full-scale event (section 3), and two mismatch samples at ff_cold without a
+DC operating point (doc/failures.rst section 26.2). Floating them through a biased subthreshold
 NMOS (doc/failures.rst section 11) gave 552.5 e at ss_hot drawn and
 extracted (``bash .ci/run`` in a clean clone of commit b062042, stopped in
 the tau mismatch samples), but it missed the range ratio (9.690 at ff_hot)

@@ -1039,3 +1039,139 @@ shortens the discharge time constant by about 12 % (0.54 % per mV). At tt
 the held share stays above 90 %. At ff_cold, where a single event already
 holds 88.17 %, the train can only lower it. That corner and ss_cold were not
 run here.
+
+26 Hold at every corner with the servo and the drawn fraction
+=============================================================
+
+Sections 23 and 24 were worked side by side, each against the other's
+earlier half: the servo alone left hold at 89.09 % at ff_cold, and the
+drawn fraction alone 89.90 %. The two were joined with the bench cuts of
+section 25 and the operating-point hints regenerated (``make nodeset``).
+That is the one attempt on the new design. The figures below come from the
+CI run of commit 46d3437 (``bash .ci/run`` with HOME empty in a clean clone,
+CSA extracted, the other cells from their schematics), except where a line
+names another run.
+
+==========  ========  ==========  ===========  ========  ============  ========  ======
+Corner      Hold      Recovery    Tau high /   Fraction  Servo PM,     ENC high  Ratio
+            (%)       (%FS)       low (µs)               RESET high /  (e)
+                                                         low (deg)
+==========  ========  ==========  ===========  ========  ============  ========  ======
+tt          91.98     0.155       30.1 / 29.0  0.523     80.4 / 75.9   563       9.762
+ss_cold     92.18     0.268       32.8 / 31.6  0.528     77.5 / 71.8   500       9.763
+ss_hot      92.93     0.276       32.8 / 31.6  0.529     83.2 / 79.9   691       9.725
+ff_cold     90.47     0.087       27.4 / 26.3  0.516     76.1 / 70.0   446       9.761
+ff_hot      91.51     0.083       27.4 / 26.4  0.518     82.3 / 78.6   607       9.724
+==========  ========  ==========  ===========  ========  ============  ========  ======
+
+Hold is met at every corner, in both ranges, for both signs and both
+leakage signs. Its worst case is now the low range's full-scale negative
+charge (OUT rising) with the leakage out of IN, 90.466 % at ff_cold. The
+high range's full-scale positive charge, the case that missed, holds
+91.63 % there (91.12 % with the leakage into IN). The high-range time
+constant spreads 32.80 / 27.40 = 1.20 times over the corners, the low
+range's 1.20 times, against 1.55 before. Recovery is at most 0.28 %FS.
+
+Three rows moved against the earlier sign-off (7cffe91) and stay met. The
+high-range ENC rises from 645 to 691 e at ss_hot against 800 e, from the
+larger upper legs of the idle units and their shield plates, which hang on
+IN in the high range (section 24). The high-range INL rises from 0.53 to
+0.72 %FS at ff_cold against 1 %FS. The ratio falls from 9.770 to 9.724 at
+ff_hot, 0.024 above its limit, because every unit's gate route is now
+alike (section 24).
+The high-range INL's rise was not analysed further.
+
+26.1 Restorer current
+---------------------
+
+The restorer bench (benches/restorer.sp, ``make restorer``, extracted CSA)
+now prints the restorer's channel current. ngspice computes no PSP output in
+a transient, and a current probe in series with the restorer reads the
+nA of displacement current of its junctions on the edge, so after the
+transient a copy of unit 0's restorer, apart from the channel, takes the
+gate, VRES, TRACK and VDD levels of each time point from four DC sources,
+and an operating point gives its channel current. A positive current flows
+from TRACK into the gate. The figures below are from the run of commit
+aa1c915 at ff_cold and ss_cold, a full-scale charge in the high range from
+the RESET-low point. The charge is the current's integral over the 100 µs
+after the charge beyond the rest current.
+
+==========================  ==========  ===========  ===========  ==========
+Case                        Rest (pA)   Edge peak    Tail peak    Charge
+                                        (pA)         (pA)         (fC)
+==========================  ==========  ===========  ===========  ==========
+ff_cold, OUT falling        0.56        6081         5.9          0.52
+ff_cold, OUT rising         0.56        22           19           0.58
+ss_cold, OUT falling        0.47        6107         6.4          0.64
+ss_cold, OUT rising         0.47        85           51           0.97
+==========================  ==========  ===========  ===========  ==========
+
+The restorer still carries more than its rest current during a full-scale
+event of either sign. On a falling OUT the 100 ns edge dominates: TRACK
+lags its divider by about 100 ns, as section 24.1 found. On a rising OUT
+the tail dominates, because the gate's large-signal fraction differs from
+TRACK's slope by sign, so the gate trails TRACK for tens of µs. The rising
+case at ss_cold differs in sign from section 24.1 (-42 pA there, with the
+earlier replica bias and a DC sweep of one restorer), and this run's
+method replaces that one. The three VRES slopes of section 24.1 are the
+recorded attempts, so the item stays on ``signoff/pending``
+(restorer_event_current) with the charge of at most 0.97 fC, about 0.75 mV
+on a gate of 1.3 pF. A capacitor from SENSE to TRACK would remove the
+edge's part. It was not tried, and it would leave the tail.
+
+26.2 Operating points under mismatch at ff_cold
+-----------------------------------------------
+
+A run of the tau bench with 20 mismatch samples at all five corners
+(``signoff sim signoff/sitka.toml tau --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
+at commit 5632c05, extracted CSA) found no high-range operating point for
+samples 1 and 4 at ff_cold. Newton, gmin stepping and source stepping
+failed, and the transient fallback ended with NSINK at 0.07 V, IN at
+0.31 V and OUT at 2.47 V, a point that has not settled through the 14 MΩ
+bias filters. The bench's operating-point check reports it as an error, so
+no figure is taken from it. The sign-off runs the samples at tt only, where
+all 20 converge, sample 4 by dynamic gmin stepping. Its cause was not found
+in this step. It is listed on ``signoff/pending`` (op_mismatch_ff_cold).
+
+26.3 Event rate at ff_cold and ss_cold
+--------------------------------------
+
+The first event run at ff_cold and ss_cold (commit 3ba907a, trains every
+50 µs) stopped at ff_cold in both signs at the second event, 60 µs, on a
+time step of 2.5e-18 s. A train of 0.3 ms reproduced it in 12 s. With the
+time step limited to 1 µs, in place of 2 µs, trains of 0.3 and 1 ms ran
+through in both signs, so benches/events.sp now limits it to 1 µs. The
+two ss_cold trains of that first run ran through, and agreed with the
+rerun below within 0.1 % of hold and 0.03 %FS of residual.
+
+At ss_cold a rising train every 50 µs left 1.87 %FS after the train, so
+``make event-rate`` now runs trains every 100 µs beside those every 50 µs.
+The figures below are from ``make event-rate`` at commit c48eb1c (CSA
+extracted, 25 ms trains, high range).
+
+==============================  ==========  ==========  ==========  ============  ============
+Corner, period, OUT             First       Last ten    Residual    Gate offset   Gate drift,
+                                held (%)    held, min   (%FS)       after (mV)    last 8 ms
+                                            (%)                                   (mV)
+==============================  ==========  ==========  ==========  ============  ============
+ff_cold, 100 µs, rising         91.19       90.72       0.05        +5.80         -0.003
+ff_cold, 100 µs, falling        91.60       91.15       0.15        +5.31         +0.001
+ss_cold, 100 µs, rising         92.91       92.46       0.42        -5.28         +0.004
+ss_cold, 100 µs, falling        93.85       93.30       0.24        +5.53         -0.000
+ff_cold, 50 µs, rising          91.20       88.65       0.18        +11.76        -0.002
+ff_cold, 50 µs, falling         91.60       89.40       0.27        +11.21        +0.000
+ss_cold, 50 µs, rising          92.91       90.20       1.90        -30.11        -0.660
+ss_cold, 50 µs, falling         93.85       91.52       0.34        +11.81        +0.001
+==============================  ==========  ==========  ==========  ============  ============
+
+Every 100 µs the gates settle within 5.8 mV of their target and every
+train is tolerated, so the operating conditions rate 10 kHz. Every 50 µs
+the gates settle about 11 mV high at ff_cold, which shortens the time
+constant, and the held share of the last events falls to 88.65 %. At
+ss_cold a rising train every 50 µs piles OUT up by 322 mV, and the gates
+end 30 mV low and were still falling after 25 ms, so the time constant
+lengthens and the residual after the train is 1.90 %FS. The run writes no
+TRACK or restorer waveform, so its cause was not read. The likely one is
+that of the plan's review (R23): at 3.0 V the gate and TRACK cannot follow
+a side node that high, and the restorer pulls the gate down. The rating of 20 kHz at tt that the
+README gave before was measured on the earlier circuit at tt only.
