@@ -527,9 +527,8 @@ peers built for detectors of 90 pF and more.
 headroom rows on the extracted CSA (a limitation of the sign-off tool, met
 on the schematic), the midway share of the wire-plane model, the
 schematic's high-range ENC above 650 e at ss_hot, the idle gates that are
-held at VSS rather than floated, the restorer's current during a
-full-scale event (section 3), and two mismatch samples at ff_cold without a
-DC operating point (doc/failures.rst section 26.2). Floating them through a biased subthreshold
+held at VSS rather than floated, and the restorer's current during a
+full-scale event (section 3). Floating them through a biased subthreshold
 NMOS (doc/failures.rst section 11) gave 552.5 e at ss_hot drawn and
 extracted (``bash .ci/run`` in a clean clone of commit b062042, stopped in
 the tau mismatch samples), but it missed the range ratio (9.690 at ff_hot)

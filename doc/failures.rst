@@ -1119,19 +1119,31 @@ recorded attempts, so the item stays on ``signoff/pending``
 on a gate of 1.3 pF. A capacitor from SENSE to TRACK would remove the
 edge's part. It was not tried, and it would leave the tail.
 
-26.2 Operating points under mismatch at ff_cold
------------------------------------------------
+26.2 Operating points at 3.6 V
+------------------------------
 
 A run of the tau bench with 20 mismatch samples at all five corners
 (``signoff sim signoff/sitka.toml tau --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``
 at commit 5632c05, extracted CSA) found no high-range operating point for
-samples 1 and 4 at ff_cold. Newton, gmin stepping and source stepping
-failed, and the transient fallback ended with NSINK at 0.07 V, IN at
-0.31 V and OUT at 2.47 V, a point that has not settled through the 14 MΩ
-bias filters. The bench's operating-point check reports it as an error, so
-no figure is taken from it. The sign-off runs the samples at tt only, where
-all 20 converge, sample 4 by dynamic gmin stepping. Its cause was not found
-in this step. It is listed on ``signoff/pending`` (op_mismatch_ff_cold).
+samples 1 and 4 at ff_cold, and ``make crossings`` at commit 3ba907a found
+none at ss_cold_3v6 (ss, 3.6 V, -40 C) in any bench. Newton, gmin stepping
+and source stepping failed, and the transient fallback ended with NSINK at
+0.06 V and PTAIL 0.2 V below VDD, while their unfiltered sources sat at
+0.835 V and 1.25 V below VDD: a point that has not settled through the
+14 MΩ bias filters, which the benches' operating-point checks refused. The
+startup bench at ss_cold_3v6 settled OUT to 1.380 V from its supply ramp,
+so the circuit has its operating point there and the start failed.
+
+The hints of benches/nodeset.inc came from the point at 3.0 V, with the
+nodes within 0.9 V of VDD written relative to it. The PMOS bias lines (BP,
+PCAS, PTAIL, the CSA's mirror and tail) sit further below VDD and were
+written as fixed levels, 0.6 V off at 3.6 V. ``python3 -m sitka.nodeset
+--supply`` now reads the same point at 3.0 and 3.6 V at ff_cold, where both
+converge, and writes each node as its level at 3.0 V plus its slope against
+the supply (``make nodeset``). With those hints the tau bench's 20 samples
+converged by Newton at all five corners and at the six crossings, except
+sample 4 at tt, which converges by dynamic gmin stepping as before (the
+runs of this change on a scratch branch, extracted CSA).
 
 26.3 Event rate at ff_cold and ss_cold
 --------------------------------------
