@@ -83,7 +83,7 @@ side node with a slope of 0.520 to 0.528 (fraction bench, CI run of section
 
 The element's DC gate level VGATE is a diode on the servo line r_pg. A servo
 holds a replica of 440 element conductances at a tenth of IBIAS with
-V_R = 67 mV across it (0.0496 of VREF at ss_cold and 0.0500 at ff_cold, opdump runs of ``make nodeset`` at commit f314faf, schematic), centred on the element's level, so the
+V_R = 67 mV across it (0.0496 of VREF at ss_cold and 0.0500 at ff_cold, opdump bench at commit 9fa673d, schematic, RESET high), centred on the element's level, so the
 element's conductance follows IBIAS / V_R and the discharge time constant
 follows the MIM, VREF and the bench current. The high-range time constant
 spreads 1.20 times over the five corners (27.4 to 32.8 µs, tau bench, CSA

@@ -44,7 +44,7 @@ the CSA extracted (CI run of section 3).
 
 The element's DC gate level VGATE comes from a diode on the servo line r_pg.
 A servo drives r_pg so that a replica of 440 element conductances carries a
-tenth of IBIAS with V_R = 67 mV across it (0.0496 of VREF at ss_cold and 0.0500 at ff_cold, opdump runs of `make nodeset` at commit f314faf, schematic), centred on the element's
+tenth of IBIAS with V_R = 67 mV across it (0.0496 of VREF at ss_cold and 0.0500 at ff_cold, opdump bench at commit 9fa673d, schematic, RESET high), centred on the element's
 level, so the element's conductance follows IBIAS / V_R and the time constant
 follows the MIM, VREF and the bench current. The high-range time constant is
 27.4 µs (ff_cold) to 32.8 µs (ss_cold), a spread of 1.20 over the five
