@@ -100,7 +100,7 @@ nodeset:
 CROSSINGS := ss_cold_3v6,ff_hot_3v0,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossings: layout
-	-signoff sim benches/crossings.toml loop buffer_loop servo_loop fraction gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0 -j 3
+	-signoff sim benches/crossings.toml loop buffer_loop servo_loop fraction gate tau power function hold recovery startup --corner $(CROSSINGS) --samples 0 -j 6
 
 # The rated event rate, outside CI: full-scale events of one sign every 50 us
 # and every 100 us in the high range for 25 ms, over three restorer time
