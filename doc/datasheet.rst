@@ -354,7 +354,7 @@ S_q = e_n² C_t² + i_n² / ω², and the output density is S_q times the square
 transfer.
 
 The terms and the model's figures at each corner are listed below, from
-the model bench of the CI run of commit 46d3437 named in section 4 (CSA
+the model bench of the CI run of commit b7bba9a named in section 4 (CSA
 extracted).
 
 .. list-table::

@@ -225,15 +225,15 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
    * - R20
      - TRACK, the boost and the VRES bias stay on the old replica if a servo drives VGATE.
      - The servo drives r_pg, the line that the VGATE diode xr_a, the boost, the TRACK diodes and the VRES sink copy; the rppd beta multiplier and its start-up branch are removed (failures section 23). The boost now turns off 2.6 µs or more after the gate ties (xbd_c 3.2 pF).
-     - Rows gate_error_op (-0.92 mV worst) and gate_error_reset (0.33 mV worst), pm_servo_reset (76.1 deg worst) and pm_servo_op (70.0 deg worst), startup (114.1 µs worst), in the CI run of 46d3437 at every corner.
+     - Rows gate_error_op (-0.92 mV worst) and gate_error_reset (0.33 mV worst), pm_servo_reset (76.1 deg worst) and pm_servo_op (70.0 deg worst), startup (114.1 µs worst), in the CI run of b7bba9a at every corner.
    * - R21
      - A replica with one end at VREF keeps a term of the element's beta, so tau would still spread.
      - The replica spans VREF - V_R to VREF with its gate diode's source at the middle tap, so its mid-channel overdrive equals the element's at VREF (failures section 23).
-     - Rows tau_high and tau_low (27.4 to 32.8 µs high, a spread of 1.20), tau_high_mismatch and tau_low_mismatch, hold (90.47 % at ff_cold) and recovery (0.28 %FS worst), CI run of 46d3437; doc/crossings.rst.
+     - Rows tau_high and tau_low (27.4 to 32.8 µs high, a spread of 1.20), tau_high_mismatch and tau_low_mismatch, hold (90.47 % at ff_cold) and recovery (0.28 %FS worst), CI run of b7bba9a; doc/crossings.rst.
    * - R22
      - A longer tau uses up the baseline budget.
      - Nominal tau stays at 30.1 µs at tt (30.4 µs before).
-     - Rows baseline (30.4 mV worst) and baseline_mismatch (35.9 mV worst over 20 samples at tt), CI run of 46d3437.
+     - Rows baseline (30.4 mV worst) and baseline_mismatch (35.9 mV worst over 20 samples at tt), CI run of b7bba9a.
    * - R23
      - The restorer conducts during events of both signs, and a train settles the gates off their target.
      - The divider is resized and the gate routes shielded, so the drawn fraction is 0.516 to 0.529; TRACK's slope is set to 0.525 and VRES follows 0.68 to 0.71 (failures section 24). The restorer still carries up to 6.1 nA on a falling edge and 51 pA after a rising one, 0.97 fC an event at most (failures section 26.1, pending restorer_event_current). The event run lasts 25 ms, over three restorer time constants, at ff_cold and ss_cold with both signs.

@@ -122,9 +122,9 @@ With RESET high the ten boost diodes return more than is drawn.
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
 The table below is copied from one run of `bash .ci/run` with HOME empty in
-a clean clone of commit 46d3437 (2026-12-24, CI wall time 1330 s on 8 cores
-and 8621 s of CPU, of which 1122 s of wall time for the channel's rows and
-181 s for its planted faults). The run ended `SIGNOFF PASS csa: 6 passed;
+a clean clone of commit b7bba9a (2026-12-24, CI wall time 1066 s on 8 cores
+and 7215 s of CPU, of which 903 s of wall time for the channel's rows and
+139 s for its planted faults). The run ended `SIGNOFF PASS csa: 6 passed;
 not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sitka (not signed
 off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
 reference, rebuilt, goals`. signoff/csa.toml had zero DRC errors, an LVS
@@ -148,7 +148,7 @@ schematics. Rows that miss, with the reason, are listed in
 | Buffer phase margin (deg) | at least 55 | 68.2 | 63.8 (ff_cold) | extracted channel |
 | Replica servo phase margin, RESET high / low (deg) | at least 55 | 80.4 / 75.9 | 76.1 / 70.0 (ff_cold) | extracted channel |
 | Bootstrap fraction of unit 0 at 100 kHz | 0.50 to 0.56 | 0.523 | 0.516 (ff_cold) to 0.529 (ss_hot) | extracted |
-| Start-up settling (µs) | at most 500 | 112.3 | 114.1 (ss_cold) | extracted |
+| Start-up settling (µs) | at most 500 | 111.9 | 114.1 (ss_cold) | extracted |
 | Power (mW) | at most 7 | 3.07 | tt only | extracted channel |
 | Test-pulse step error (%) | at most 5 | 1.62 | 3.09 (ss_cold) | extracted |
 | Range-change residual (%FS) | at most 1 | 0.11 | 0.17 (ss_hot) | extracted |
