@@ -1195,8 +1195,9 @@ Section 25 estimated about 137 min of CPU for the sign-off after the bench
 cuts. ``bash .ci/run`` in a clean clone, with HOME empty, measured 8621 s
 (143.7 min) of CPU and 1330 s of wall time on 8 cores at commit 46d3437,
 and 7215 s (120.3 min) of CPU and 1066 s of wall time at commit b7bba9a.
-The second run differs from the first only by the operating-point hints of
-section 26.2, with which tau mismatch sample 4 at tt no longer spends
-minutes in gmin stepping on its AC point. Both are within the 150 min and
+The second run differs from the first in its circuits' operating-point
+hints only (section 26.2). The cause of the 23 min of CPU between them was
+not analysed; the first ran beside a restorer bench run on the same
+machine, the second alone. Both are within the 150 min and
 30 min of the budget, and each run ended ``SIGNOFF PASS`` for the CSA and
 ``SIGNOFF OPEN`` for the channel.
