@@ -56,13 +56,16 @@ and run by ``make crossings``, outside CI.
 2 Results
 =========
 
-The figures below come from one run of the ``make crossings`` benches (CSA
-loop, buffer loop, replica gate, discharge time constant, power and test
-pulse, then hold, recovery and startup) on the source tree of commit b824c76,
-with the CSA extracted and the other cells from their schematics. Every
-other row of these benches was met at all six corners. The phase margins
-were 75.7 deg or more in the low range, 90.3 deg or more in the high range
-and 66.2 deg or more for the buffer, and power was 2.71 to 3.41 mW.
+The figures below come from one run of ``make crossings`` (CSA loop, buffer
+loop, replica servo loop, bootstrap fraction, replica gate, discharge time
+constant, power and test pulse, then hold, recovery and startup) on the
+source tree of commit aaca88b, with the CSA extracted and the other cells
+from their schematics. Every row of these benches was met at all six
+corners, and every operating point converged by Newton, except the startup
+bench's first point with all sources at 0 V, which gmin stepping finds. The
+CSA's phase margins were 75.8 deg or more in the low range and 91.1 deg or
+more in the high range, the buffer's 66.2 deg or more, the gate error at the
+RESET-low point at most 1.14 mV (ff_wcs_hot), and power 2.71 to 3.41 mW.
 
 .. list-table::
    :header-rows: 1
@@ -74,57 +77,73 @@ and 66.2 deg or more for the buffer, and power was 2.71 to 3.41 mW.
      - Test pulse (%, at most 5)
      - Gate after RESET (mV, ±2)
      - Tau high / low (µs, 21 to 43)
+     - Fraction (0.50 to 0.56)
+     - Servo PM, RESET high / low (deg, at least 55)
    * - ss_cold_3v6
-     - 92.89
-     - 0.54
-     - 129.0
-     - 2.63
-     - 1.75
-     - 36.6 / 34.8
+     - 92.36
+     - 0.25
+     - 118.2
+     - 2.33
+     - 0.23
+     - 32.8 / 31.7
+     - 0.528
+     - 77.4 / 71.7
    * - ff_hot_3v0
-     - 90.89
-     - 0.08
-     - 104.4
-     - 1.42
-     - 1.75
-     - 25.1 / 24.0
+     - 91.41
+     - 0.10
+     - 106.6
+     - 2.07
+     - -0.10
+     - 27.4 / 26.4
+     - 0.518
+     - 82.3 / 78.7
    * - ss_bcs_cold
-     - 88.56, missed
-     - 0.26
-     - 103.6
-     - 2.62
-     - 1.9985
-     - 24.8 / 23.7
+     - 90.71
+     - 0.11
+     - 107.2
+     - 2.33
+     - 0.29
+     - 27.2 / 26.1
+     - 0.517
+     - 77.4 / 71.6
    * - ss_bcs_hot
-     - 91.11
-     - 0.18
-     - 104.8
-     - 2.12
-     - 1.78
-     - 25.3 / 24.2
+     - 91.68
+     - 0.12
+     - 105.9
+     - 2.59
+     - 0.07
+     - 27.2 / 26.2
+     - 0.518
+     - 83.1 / 79.7
    * - ff_wcs_cold
-     - 92.64
-     - 0.50
-     - 128.8
-     - 2.26
-     - 1.84
-     - 36.3 / 34.5
+     - 92.05
+     - 0.25
+     - 118.7
+     - 2.00
+     - 0.26
+     - 33.0 / 31.8
+     - 0.527
+     - 76.3 / 70.2
    * - ff_wcs_hot
-     - 93.90
-     - 0.48
-     - 128.7
-     - 1.76
-     - 1.51
-     - 36.8 / 35.3
+     - 92.85
+     - 0.25
+     - 116.3
+     - 1.64
+     - -0.13
+     - 33.0 / 31.9
+     - 0.528
+     - 82.4 / 78.8
+
+The high-range time constant spreads 32.99 / 27.24 = 1.21 times over the
+six crossings. The lowest held share is 90.71 % at ss_bcs_cold, where the
+bcs passives shorten the time constant; the same corner missed with
+88.56 % before the replica servo and the drawn fraction (run of commit
+b824c76, doc/failures.rst sections 23, 24 and 26).
 
 3 Misses
 ========
 
-Hold misses at ss_bcs_cold with 88.56 %, on the full-scale charge in the
-high range. The bcs resistors shorten the discharge time constant to 24.8 µs
-and the cold temperature steepens the element's current at full scale, the
-same two terms that make hold miss at ff_cold among the sign-off corners
-(doc/failures.rst section 17). The case is listed on ``signoff/pending``
-with the hold row. The gate error 100 µs after RESET reached 1.9985 mV at
-ss_bcs_cold, just inside its limit, for the reason given in doc/failures.rst
-section 18.
+No row misses at the crossings. An earlier run of ``make crossings`` at
+commit 3ba907a found no operating point at ss_cold_3v6 in any bench,
+because the operating-point hints were 0.6 V off on the PMOS bias lines at
+3.6 V; the hints now follow the supply (doc/failures.rst section 26.2).

@@ -241,7 +241,8 @@ headroom rows are read on the schematics only, and stay on
 ``signoff/pending`` because the bench cannot probe the extracted CSA's
 renumbered devices. The two stretch rows, a range ratio within 1 % and an
 ENC of at most 500 e, are missed. The crossings of process, supply,
-temperature and passives are recorded in doc/crossings.rst.
+temperature and passives are recorded in doc/crossings.rst, where every
+row of their benches is met and hold is 90.71 % at its lowest.
 
 5 Typical curves
 ================

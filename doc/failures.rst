@@ -1201,3 +1201,12 @@ not analysed; the first ran beside a restorer bench run on the same
 machine, the second alone. Both are within the 150 min and
 30 min of the budget, and each run ended ``SIGNOFF PASS`` for the CSA and
 ``SIGNOFF OPEN`` for the channel.
+
+26.5 Crossings
+--------------
+
+``make crossings`` at commit aaca88b met every row of its benches at the six
+crossing corners with the CSA extracted. Hold is 90.71 % at its worst, at
+ss_bcs_cold, where it was 88.56 % before (doc/crossings.rst). The run before
+it, at commit 3ba907a, found no operating point at ss_cold_3v6 (section
+26.2).

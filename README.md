@@ -180,7 +180,9 @@ unit-MIM fault by the model's gain row, and the layout fault of the CSA by
 LVS.
 
 The crossings of process, supply, temperature and passives are recorded in
-doc/crossings.rst.
+doc/crossings.rst: at the six crossings every row of their benches is met,
+with hold at 90.71 % at its lowest (ss MOS with bcs passives at -40 C,
+`make crossings` at commit aaca88b, CSA extracted).
 
 ## 4 Building and checking
 
