@@ -1196,11 +1196,14 @@ cuts. ``bash .ci/run`` in a clean clone, with HOME empty, measured 8621 s
 (143.7 min) of CPU and 1330 s of wall time on 8 cores at commit 46d3437,
 and 7215 s (120.3 min) of CPU and 1066 s of wall time at commit b7bba9a.
 The second run differs from the first in its circuits' operating-point
-hints only (section 26.2). The cause of the 23 min of CPU between them was
-not analysed; the first ran beside a restorer bench run on the same
-machine, the second alone. Both are within the 150 min and
-30 min of the budget, and each run ended ``SIGNOFF PASS`` for the CSA and
-``SIGNOFF OPEN`` for the channel.
+hints only (section 26.2). A third run, at commit 0b694a1, which adds only
+documents, the pending list and make targets outside CI, measured 8826 s
+(147.1 min) of CPU and 1320 s of wall time, with nothing else started on
+the machine. The same sign-off thus varies by 27 min of CPU between runs;
+the cause was not analysed, and the margin to the 150 min is 3 min in the
+slowest of the three. All three are within the 150 min and 30 min of the
+budget, and each ended ``SIGNOFF PASS`` for the CSA and ``SIGNOFF OPEN``
+for the channel.
 
 26.5 Crossings
 --------------
