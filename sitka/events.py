@@ -109,8 +109,9 @@ def train(folder):
     # The offset reached is read after the train, with FOUT back at its
     # baseline, against the one before the first event. Its drift over the
     # last restorer time constant is read just before two events, at the
-    # same point of the period, because a bootstrap fraction off the target's slope times
-    # the piled-up FOUT would otherwise enter the reading.
+    # same point of the period, because a bootstrap fraction off the
+    # target's slope times the piled-up FOUT would otherwise enter the
+    # reading.
     before = FIRST_EVENT_S - measure.BASELINE_LEAD_S
     gate_start = gate.at(before, "gate offset")
     gate_last = gate.at(last - measure.BASELINE_LEAD_S, "gate offset")

@@ -93,10 +93,11 @@ def level(volts):
 
 
 def follow(volts, slope):
-    """A level that moves with the supply by slope volts per volt."""
+    """A level that moves with the supply by slope volts per volt, as a bare
+    expression of vdd, or a plain number where it moves less than MOVES."""
     if abs(slope * SUPPLY_SPAN) < MOVES:
         return f"{volts:.3f}"
-    return f"{{{volts:.3f}{slope:+.3f}*(vdd-{SOURCE_VDD:.1f})}}"
+    return f"{volts:.3f}{slope:+.3f}*(vdd-{SOURCE_VDD:.1f})"
 
 
 def hint(name, volts, slope=None):
@@ -105,6 +106,9 @@ def hint(name, volts, slope=None):
     level() and REPLICA."""
     local = name[len(CORE):] if name.startswith(CORE) else None
     fixed = f"{volts:.3f}" if slope is None else follow(volts, slope)
+    # a factor of a product; with a slope the level is bracketed even when it
+    # is a plain number
+    factor = fixed if slope is None else f"({fixed})"
     if local in RESET_HIGH:
         return "{ns_reset*vdd}"
     if local in RESET_LOW:
@@ -113,15 +117,16 @@ def hint(name, volts, slope=None):
         return "{ns_low*vdd}"
     if local in LOW_LOW:
         return "{(1-ns_low)*vdd}"
-    bare = fixed.strip("{}")
     if local == "xbias.bpg":              # boost PMOS gate, at VDD when off
-        on = f"vdd-{SOURCE_VDD - volts:.3f}" if slope is None else bare
+        on = f"vdd-{SOURCE_VDD - volts:.3f}" if slope is None else fixed
         return f"{{ns_reset > 0.5 ? {on} : vdd}}"
     if local == "xbias.bng":              # boost NMOS gate, at VSS when off
-        return f"{{ns_reset*{bare}}}" if slope is None else f"{{ns_reset*({bare})}}"
+        return f"{{ns_reset*{factor}}}"
     if local is not None and IDLE.match(local):
-        return f"{{ns_low*{bare}}}" if slope is None else f"{{ns_low*({bare})}}"
-    if slope is not None or local in REPLICA:
+        return f"{{ns_low*{factor}}}"
+    if slope is not None:
+        return fixed if "vdd" not in fixed else f"{{{fixed}}}"
+    if local in REPLICA:
         return fixed
     return level(volts)
 

@@ -50,29 +50,28 @@ def peak(current):
     return float(current[int(np.abs(current).argmax())])
 
 
-def event(time, current):
+def event(time, current, name):
+    # figures of one event, named after the way OUT goes
     rest = float(current[time < CHARGE_AT_S][-1])
     edge = (time >= CHARGE_AT_S) & (time < CHARGE_AT_S + EDGE_S)
     tail = time >= CHARGE_AT_S + EDGE_S
     if not edge.any():
-        raise InputError("no time point on the edge")
+        raise InputError(f"no time point on the edge of the {name} event")
     after = time >= CHARGE_AT_S
     excess = current[after] - rest
     charge = float(np.sum(np.diff(time[after]) * (excess[1:] + excess[:-1]) / 2))
     return {
-        "rest_pa": 1e12 * rest,
-        "edge_peak_pa": 1e12 * peak(current[edge]),
-        "tail_peak_pa": 1e12 * peak(current[tail]),
-        "charge_fc": 1e15 * charge,
+        f"rest_{name}_pa": 1e12 * rest,
+        f"edge_peak_{name}_pa": 1e12 * peak(current[edge]),
+        f"tail_peak_{name}_pa": 1e12 * peak(current[tail]),
+        f"charge_{name}_fc": 1e15 * charge,
     }
 
 
 def figures(folder):
     result = {}
     for sign, name in SIGNS.items():
-        time, current = read_run(folder, sign)
-        for key, value in event(time, current).items():
-            result[f"{key[:-3]}_{name}{key[-3:]}"] = value
+        result.update(event(*read_run(folder, sign), name))
     return result
 
 
