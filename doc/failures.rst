@@ -1201,7 +1201,9 @@ documents, the pending list and make targets outside CI, measured 8826 s
 (147.1 min) of CPU and 1320 s of wall time, with nothing else started on
 the machine. The same sign-off thus varies by 27 min of CPU between runs;
 the cause was not analysed, and the margin to the 150 min is 3 min in the
-slowest of the three. All three are within the 150 min and 30 min of the
+slowest of the three. A fourth run, at commit d6f2c08 (code tidied, same
+hints and circuits), measured 8377 s (139.6 min) of CPU and 1259 s of wall
+time. All three are within the 150 min and 30 min of the
 budget, and each ended ``SIGNOFF PASS`` for the CSA and ``SIGNOFF OPEN``
 for the channel.
 
