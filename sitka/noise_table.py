@@ -27,7 +27,7 @@ GROUPS = [
     ("Cascodes",                        r"xcsa\.xm(c|pc)[12]"),
     ("PMOS mirror",                     r"xcsa\.xmp[12]"),
     ("Tail",                            r"xcsa\.xmt"),
-    ("Range and reset switches",        r"xcsa\.(xs(ln|lp|hn|rn)|x[rl][np][12])"),
+    ("Range and reset switches",        r"xcsa\.(xs(ln|lp|hn|rn|y[npv])|x[rl][np][12])"),
     ("Unit-0 element",                  r"xcsa\.xu0\.xel\.\w+"),
     ("Idle unit elements",              r"xcsa\.xu[1-9]\.xel\.\w+"),
     ("Bootstrap and gate devices",      r"xcsa\.xu\d\.\w+"),
