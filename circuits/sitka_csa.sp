@@ -50,10 +50,13 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * what TRACK can reach at 3.0 V.
 * An idle unit's gate is held at VSS and its UPPER sits at VREF. Every unit
 * has its own gate node and switches, so the units match. Unit 0 ties OFF to
-* VSS.
+* VSS, and shorts its extra MIM to IN. Units 1 to 9 put that MIM beside
+* their unit MIM, which makes up the high range's loop-gain and transient
+* loss in the range ratio.
 
-.subckt sitka_csa_unit IN SIDE UPPER GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
+.subckt sitka_csa_unit IN SIDE EXTRA UPPER GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
 xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF left for the extracted parasitics
+xcx    IN   EXTRA cap_cmim w=3.3u l=3.3u                   $ 17 fF, units 1 to 9 only, sized from the ratio bench
 xel    IN   SIDE gate VSS sitka_csa_element
 
 * bootstrap divider
@@ -114,16 +117,16 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
 * feedback array, unit 0 always in the loop
-xu0    IN FOUT FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
-xu1    IN side yleg gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu2    IN side yleg gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu3    IN side yleg gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu4    IN side yleg gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu5    IN side yleg gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu6    IN side yleg gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu7    IN side yleg gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu8    IN side yleg gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu9    IN side yleg gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu0    IN FOUT IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
+xu1    IN side side yleg gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu2    IN side side yleg gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu3    IN side side yleg gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu4    IN side side yleg gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu5    IN side side yleg gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu6    IN side side yleg gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu7    IN side side yleg gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu8    IN side side yleg gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu9    IN side side yleg gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz

@@ -499,7 +499,7 @@ def switches_logic():
 # Feedback unit array
 # ------------------------------------------------------------------------------
 # Ten unit tiles in two rows, in an order whose pairs mirror through the
-# array's centre, inside a ring of dummy tiles that hold the three MIMs alone.
+# array's centre, inside a ring of dummy tiles that hold the four MIMs alone.
 # Each tile holds its MIMs over a band with the element and the gate switches.
 # Names with a dot are the unit's own nets.
 
@@ -512,18 +512,20 @@ UNIT_DEVICES = [  # name  kind  w    l     ng  d       g       s        b
     ('xrx',  'n', 0.3, 2.0,  1, 'rx',   'OFF',   'VSS',   'VSS'),
     ('xoff', 'n', 1.0, 2.0,  1, 'gate', 'OFF',   'VSS',   'VSS'),
 ]
-UNIT_PORTS = ('IN', 'SIDE', 'UPPER', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
+UNIT_PORTS = ('IN', 'SIDE', 'EXTRA', 'UPPER', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
 
 
 def unit_array():
-    sizes = dict(cf=25.35, c1=19.5, c2=16.2, element=22, pitch=92.0, columns=7)
+    sizes = dict(cf=25.35, c1=19.5, c2=16.2, cx=3.3, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
-    ports = {0: ('IN', 'FOUT', 'FOUT', 'u0.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
+    ports = {0: ('IN', 'FOUT', 'IN', 'FOUT', 'u0.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
 
     def mims(x0, nets=None):
         n = nets or {}
-        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE'), (sizes['c1'], 30.0, 'UPPER', 'gate'), (sizes['c2'], 55.0, 'gate', 'VREF')]
-        return [Mim(side, x0 + x, 0.0, n.get(top), n.get(bottom)) for side, x, top, bottom in spots]
+        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE', 2.0, 8.0), (sizes['c1'], 30.0, 'UPPER', 'gate', 2.0, 8.0),
+                 (sizes['c2'], 55.0, 'gate', 'VREF', 2.0, 8.0), (sizes['cx'], 76.0, 'IN', 'EXTRA', 0.8, 2.9)]
+        return [Mim(side, x0 + x, 0.0, n.get(top), n.get(bottom), top_tab, bottom_tab)
+                for side, x, top, bottom, top_tab, bottom_tab in spots]
 
     rows = []
     for units in order:
@@ -534,10 +536,10 @@ def unit_array():
                 caps += mims(x0)
                 continue
             unit = units[column - 1]
-            outer = ports.get(unit, ('IN', 'side', 'yleg', f'u{unit}.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
+            outer = ports.get(unit, ('IN', 'side', 'side', 'yleg', f'u{unit}.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
             nets = dict(zip(UNIT_PORTS, outer))
             local = lambda net: nets.get(net, f'u{unit}.{net}')
-            own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'UPPER', 'gate', 'VREF')})
+            own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'EXTRA', 'UPPER', 'gate', 'VREF')})
             caps += own
             reserved = [(x - 1.0, x + 1.0) for mim in own for _, x in mim.landings()]
             switches = [Mos(kind, w, l, ng, *map(local, (d, g, s, b)))
