@@ -214,7 +214,7 @@ this file. `make records` and `make plots` also install matplotlib.
 | `make crossings` | each block's shortest bench, hold, recovery and startup at the six crossing corners of benches/crossings.toml (doc/crossings.rst) |
 | `make event-rate` | full-scale events of one sign every 50 µs and every 100 µs in the high range for 25 ms, over three restorer time constants, both signs, at ff_cold and ss_cold (section 2) |
 | `make restorer` | unit 0's restorer channel current over a full-scale event of each sign in the high range, at ff_cold and ss_cold (section 2) |
-| `make noise-table` | the noise bench at tt and ss_hot, grouped by device (doc/noise_table.rst) |
+| `make noise-table` | the noise bench at tt and ss_hot, grouped by device, beside the ss_hot column of the table committed at `NOISE_EARLIER`, 9cbd825 unless given (doc/noise_table.rst) |
 | `make nodeset` | the operating-point hints benches/nodeset.inc, from the opdump bench at ss_cold, each moving with the supply by its slope between 3.0 and 3.6 V at ff_cold |
 | `make layout-plot` | doc/sitka_csa_layout.png |
 
