@@ -244,6 +244,13 @@ ENC of at most 500 e, are missed. The crossings of process, supply,
 temperature and passives are recorded in doc/crossings.rst, where every
 row of their benches is met and hold is 90.71 % at its lowest.
 
+Beside the transient ratio, the ratio bench prints the capacitance ratio at
+10 kHz (``cap_ratio``), the feedback capacitance and the total capacitance at
+IN of each range, and each range's noise gain. They come from small-signal
+runs at the RESET-low point, with a source in series between AOUT and FOUT
+and the electrode at 5 pF and then 10 pF, so the share of the ratio error
+that a fixed capacitance explains can be read from the same run.
+
 5 Typical curves
 ================
 
@@ -314,6 +321,12 @@ same corner. The ``model`` bench (``python3 -m sitka.blocks``) writes those
 decks with signoff's model header and cell netlist, so the CSA is the
 extracted one, fits the terms, and runs the transistor gain deck at the same
 corner for comparison. No result is shared with another bench.
+
+The bench also prints ``x_fout_ff``, the extracted capacitance between the
+side node X of units 1 to 9 and FOUT inside ``sitka_csa``. In the high range
+X sits at IN, so that capacitance is feedback for the high range alone. The
+schematic CSA has no such capacitor, and there the figure is printed as
+``n/a``, which signoff reads as no value.
 
 The block decks are listed below (benches/model/).
 
