@@ -22,8 +22,8 @@ fixed by the discharge window and the electrode.
 The table below gives each group at ss_hot on the schematic before the plan
 (``make noise-table`` at 3ba907a), its target, the change that reaches it and
 its power, and the figure measured on the schematic at ss_hot with the legs
-moved and the new buffer (noise bench and ``python3 -m sitka.noise_table``
-at commit 4eb2ea6, run folder of one ``signoff sim`` at ss_hot). The targets
+moved and the new buffer (``make noise-table`` at commit f78aed7,
+doc/noise_table.rst). The targets
 sum to 467 e in quadrature.
 
 .. list-table::
