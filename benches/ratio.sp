@@ -11,9 +11,12 @@
 * builds. The post script fits that drift from 10 us after the fall and
 * takes each step against the fit.
 *
-* The AC runs drive vinject, in series between the CSA output and the
-* feedback array, with the loop closed. IN over FOUT at two electrode
+* The AC runs drive iinject across rinject, in series between the CSA output
+* and the feedback array, with the loop closed. IN over FOUT at two electrode
 * capacitances gives the feedback admittance and the total admittance at IN.
+* A 0 V source in that place stalled the low-range transient of two mismatch
+* samples, so the transients see 1 mohm and the AC runs 1 kohm, which the
+* 1 nA of leakage through the array turns into 1 uV.
 
 .include common.inc
 .include ../circuits/sitka_channel.sp
@@ -44,8 +47,9 @@ xcore  VDD VSS IN OUT VREF IBIAS LOWRANGE RESET TP VCAL csaout fout OUT sitka_co
 
 xchan  vdd 0 in out vref ibias lowrange reset tp vcal ratio_channel
 
-* 0 V in the transients, so the loop is closed as in sitka_channel
-vinject xchan.fout xchan.csaout dc 0 ac 1
+* 1 mohm in the transients, so the loop is closed as in sitka_channel
+rinject xchan.fout xchan.csaout 1m
+iinject xchan.csaout xchan.fout dc 0 ac 1m
 
 * charge at 90 us, 30 us after RESET falls
 vq     eq 0 pwl(0 0 90u 0 90.1u {fraction*full_charge/5p})
@@ -101,6 +105,7 @@ foreach r 0 1
   reset
   destroy all
 
+  alter rinject resistance = 1e3
   op
   print v(in) v(out) v(vref) > ratio_op_{$range_name}.txt
 

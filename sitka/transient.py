@@ -176,7 +176,7 @@ FUNCTION_PULSES = (
 # Capacitances at 10 kHz
 # ------------------------------------------------------------------------------
 
-# The ratio bench drives vinject, in series between AOUT and FOUT, with the
+# The ratio bench drives iinject across rinject, in series between AOUT and FOUT, with the
 # loop closed at the RESET-low point, and writes IN and FOUT at each
 # electrode capacitance.
 CAPACITANCE_HZ    = 10e3
