@@ -1278,3 +1278,16 @@ The plan's step for the input pair and the folding sinks (about twice the
 tail current, longer sinks at the same saturation voltage, a larger
 compensation MIM, about 1 mW) was not built. The schematic total at ss_hot
 is 475 e, 5 e over the 470 e of doc/noise_plan.rst.
+
+27.5 Stalled ratio samples
+--------------------------
+
+The CI run of commit 38bb7ea stopped the ratio bench's mismatch samples 11
+and one more at tt after 30 min each, in the low-range transient. The bench
+had joined AOUT to FOUT through a 0 V source for its small-signal runs. With
+that source replaced by a 1 mohm resistor, a copy of sample 11 finished its
+low-range transient in about 30 s. Commit a69ad33 keeps 1 mohm in the
+transients, raises it to 1 kohm for the small-signal runs and drives them
+with a current source across it. A copy of sample 11 with that deck ran
+every transient and small-signal run (ratio 10.008), and the nominal tt run
+gives the same capacitance ratio as before (10.069).
