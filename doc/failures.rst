@@ -1291,3 +1291,12 @@ transients, raises it to 1 kohm for the small-signal runs and drives them
 with a current source across it. A copy of sample 11 with that deck ran
 every transient and small-signal run (ratio 10.008), and the nominal tt run
 gives the same capacitance ratio as before (10.069).
+
+With the stall gone, the CI run of a69ad33 found mismatch sample 16 at tt
+with its small-signal operating point (RESET low, high range, from the
+operating-point hints) at IN 0.48 V and OUT 2.22 V, and its post script
+refused the whole run, so the ratio row had no value for that sample. Its
+transients, which start from RESET, give a ratio of 10.006. The post script
+now gives the capacitance figures as n/a with the reason on stderr when that
+operating point is off, and keeps the transient ratio. The second operating
+point is listed in signoff/pending (ratio_ac_operating_point).

@@ -290,15 +290,27 @@ def range_gain(folder, range_name):
     return measure.gain_mv_per_fc(drifting_step(folder, positive), drifting_step(folder, negative), positive.charge)
 
 
+CAPACITANCE_FIGURES = ("cap_ratio", "cf_high_pf", "cf_low_pf", "c_in_high_pf", "c_in_low_pf",
+                       "noise_gain_high", "noise_gain_low")
+
+
 def ratio(folder):
     gain_high = range_gain(folder, "high")
     gain_low = range_gain(folder, "low")
-    feedback_high, total_high = range_capacitances(folder, "high")
-    feedback_low, total_low = range_capacitances(folder, "low")
-    return {
-        "gain_high":       gain_high,
-        "gain_low":        gain_low,
-        "ratio":           gain_high / gain_low,
+    figures = {"gain_high": gain_high, "gain_low": gain_low, "ratio": gain_high / gain_low}
+
+    # The small-signal runs start from a RESET-low operating point of their
+    # own, which a mismatch sample can miss. Their figures then print as n/a
+    # with the reason on stderr, and the transient ratio still stands.
+    try:
+        feedback_high, total_high = range_capacitances(folder, "high")
+        feedback_low, total_low = range_capacitances(folder, "low")
+    except InputError as error:
+        if "operating point off" not in str(error):
+            raise
+        print(f"sitka.transient: warning: capacitance figures not given: {error}", file=sys.stderr)
+        return figures | {name: None for name in CAPACITANCE_FIGURES}
+    return figures | {
         "cap_ratio":       feedback_low / feedback_high,
         "cf_high_pf":      feedback_high * 1e12,
         "cf_low_pf":       feedback_low * 1e12,

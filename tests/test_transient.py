@@ -72,7 +72,7 @@ def run_main(tmp_path, capsys, bench):
     figures = {}
     for line in captured.out.splitlines():
         name, value = line.split(" = ")
-        figures[name] = float(value)
+        figures[name] = None if value == "n/a" else float(value)
     return status, figures, captured.err
 
 
@@ -246,15 +246,27 @@ def test_swapped_electrodes_fail(tmp_path, capsys):
 
 @pytest.mark.parametrize("text, message", [
     ("v(in) = 1.35\nv(out) = 1.35\n",                      "no v(vref)"),
-    ("v(in) = 1.45\nv(out) = 1.45\nv(vref) = 1.35\n",      "operating point off"),
-    ("v(in) = 1.35\nv(out) = 0.32\nv(vref) = 1.35\n",      "operating point off"),
     ("v(in) = 1.35\nv(out) = nan\nv(vref) = 1.35\n",       "non-finite"),
     ("v(in) 1.35\n",                                        "expected 'name = number'"),
-], ids=["no_vref", "in_off", "out_off", "nan", "garbled"])
+], ids=["no_vref", "nan", "garbled"])
 def test_bad_operating_point_fails(tmp_path, capsys, text, message):
     write_ratio(tmp_path)
     (tmp_path / "ratio_op_low.txt").write_text(text)
     expect_failure(tmp_path, capsys, "ratio", message)
+
+
+@pytest.mark.parametrize("text", [
+    "v(in) = 1.45\nv(out) = 1.45\nv(vref) = 1.35\n",
+    "v(in) = 1.35\nv(out) = 0.32\nv(vref) = 1.35\n",
+], ids=["in_off", "out_off"])
+def test_off_operating_point_leaves_capacitances_out(tmp_path, capsys, text):
+    write_ratio(tmp_path)
+    (tmp_path / "ratio_op_low.txt").write_text(text)
+    status, figures, error = run_main(tmp_path, capsys, "ratio")
+    assert status == 0
+    assert figures["ratio"] is not None
+    assert all(figures[name] is None for name in transient.CAPACITANCE_FIGURES)
+    assert "operating point off" in error
 
 
 # ------------------------------------------------------------------------------
