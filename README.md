@@ -138,7 +138,12 @@ CPU time over its budget. A 0 V source that the ratio bench had put in
 series between AOUT and FOUT for its small-signal runs caused the stall; a
 copy of sample 11 runs to its end in about a minute with the source
 replaced by a resistor and a current source (ratio 10.008), which commit
-a69ad33 does (doc/failures.rst section 27.5). Every other row of that run
+a69ad33 does (doc/failures.rst section 27.5). In the CI run of a69ad33,
+sample 16 reached its transient ratio (10.006), but the operating point of
+its small-signal runs was off, so commit c638090 prints its capacitance
+figures as n/a and keeps the ratio (signoff/pending,
+ratio_ac_operating_point). No CI run of c638090 had finished when this
+was written. Every other row of that run
 is listed below. signoff/csa.toml had zero DRC errors, an LVS match, its
 layout fault caught and the gain row met at every corner on the extracted
 CSA. Every row of signoff/sitka.toml ran with the CSA extracted and the
