@@ -73,19 +73,14 @@ headroom-schematic:
 # On the schematic, because the extracted CSA's devices are renumbered.
 # A missed row still leaves its run folder, and the rerun and table steps
 # refuse a folder that is incomplete or whose contributions do not add up.
-# The table also lists the ss_hot column of the table committed at
-# NOISE_EARLIER (make noise-table NOISE_EARLIER=COMMIT).
-NOISE_RUNS    := build/signoff/sitka.sim.noise/spec/noise
-NOISE_EARLIER ?= 9cbd825
+NOISE_RUNS := build/signoff/sitka.sim.noise/spec/noise
 
 noise-table:
 	-signoff sim $(CONFIG) noise --schematic --corner tt
 	python3 -m sitka.noise_table rerun $(NOISE_RUNS)/tt build/noise_table/tt
 	-signoff sim $(CONFIG) noise --schematic --corner ss_hot
 	python3 -m sitka.noise_table rerun $(NOISE_RUNS)/ss_hot build/noise_table/ss_hot
-	git show $(NOISE_EARLIER):doc/noise_table.rst > build/noise_table/earlier.rst
-	python3 -m sitka.noise_table table build/noise_table/tt build/noise_table/ss_hot \
-		--earlier build/noise_table/earlier.rst $(NOISE_EARLIER) --output doc/noise_table.rst
+	python3 -m sitka.noise_table table build/noise_table/tt build/noise_table/ss_hot --output doc/noise_table.rst
 
 # operating-point hints of every bench (benches/nodeset.inc), written from the
 # RESET-high, low-range operating point at ss_cold on the schematic, each

@@ -28,30 +28,30 @@ xmpab1 pab1 pab1 VDD  VDD  sg13_hv_pmos w=6u   l=0.5u ng=1   $ 1/12 of the outpu
 * ------------------------------------------------------------------------------
 
 * NMOS pair, on above about 1.4 V
-xmntl  tn   BN   VSS  VSS  sg13_hv_nmos w=24u  l=2u   ng=6   $ six BN units, 60 uA tail
-xmn1   fpl  INN  tn   VSS  sg13_hv_nmos w=80u  l=1u   ng=8   $ gm/Id 17 at 30 uA (tt) for noise, 0.17 pF of gate
-xmn2   fpr  INP  tn   VSS  sg13_hv_nmos w=80u  l=1u   ng=8   $ matches xmn1
+xmntl  tn   BN   VSS  VSS  sg13_hv_nmos w=16u  l=2u   ng=4   $ four BN units, 40 uA tail
+xmn1   fpl  INN  tn   VSS  sg13_hv_nmos w=20u  l=1u   ng=2   $ wide for gm at 20 uA, well under 0.1 pF of gate
+xmn2   fpr  INP  tn   VSS  sg13_hv_nmos w=20u  l=1u   ng=2   $ matches xmn1
 
 * PMOS pair, on below VDD - 1.3 V
-xmptl  tp   BP   VDD  VDD  sg13_hv_pmos w=72u  l=2u   ng=6   $ six BP units, 60 uA tail
-xmp1   fnl  INN  tp   tp   sg13_hv_pmos w=120u l=1u   ng=12  $ gm/Id 12 at 30 uA (tt), well tied to the tail to avoid body effect
-xmp2   fnr  INP  tp   tp   sg13_hv_pmos w=120u l=1u   ng=12  $ matches xmp1
+xmptl  tp   BP   VDD  VDD  sg13_hv_pmos w=48u  l=2u   ng=4   $ four BP units, 40 uA tail
+xmp1   fnl  INN  tp   tp   sg13_hv_pmos w=40u  l=1u   ng=4   $ well tied to the tail to avoid body effect
+xmp2   fnr  INP  tp   tp   sg13_hv_pmos w=40u  l=1u   ng=4   $ matches xmp1
 
 * ------------------------------------------------------------------------------
 * Folded cascode summing stage
 * ------------------------------------------------------------------------------
 
 * top sources and cascodes
-xmps1  fpl  BP   VDD  VDD  sg13_hv_pmos w=84u  l=2u   ng=7   $ seven BP units, 70 uA leaves 40 uA per branch
-xmps2  fpr  BP   VDD  VDD  sg13_hv_pmos w=84u  l=2u   ng=7   $ matches xmps1
-xmpc1  tl   pc   fpl  VDD  sg13_hv_pmos w=70u  l=0.5u ng=7   $ short for the folding pole, at the density of xmpcb with the full 70 uA
-xmpc2  gp   pc   fpr  VDD  sg13_hv_pmos w=70u  l=0.5u ng=7   $ matches xmpc1
+xmps1  fpl  BP   VDD  VDD  sg13_hv_pmos w=72u  l=2u   ng=6   $ six BP units, 60 uA leaves 40 uA per branch
+xmps2  fpr  BP   VDD  VDD  sg13_hv_pmos w=72u  l=2u   ng=6   $ matches xmps1
+xmpc1  tl   pc   fpl  VDD  sg13_hv_pmos w=60u  l=0.5u ng=6   $ short for the folding pole, wide for 60 uA within 0.62 V of VDD at ff_hot
+xmpc2  gp   pc   fpr  VDD  sg13_hv_pmos w=60u  l=0.5u ng=6   $ matches xmpc1
 
 * bottom mirror and cascodes
-xmnm1  fnl  nl   VSS  VSS  sg13_hv_nmos w=50u  l=2u   ng=5   $ long for flicker, 40 to 100 uA over the common-mode range at 0.4 V drain
-xmnm2  fnr  nl   VSS  VSS  sg13_hv_nmos w=50u  l=2u   ng=5   $ matches xmnm1
-xmnc1  nl   nc   fnl  VSS  sg13_hv_nmos w=30u  l=0.5u ng=3   $ short channel keeps the folding pole high, wide for 70 uA
-xmnc2  gn   nc   fnr  VSS  sg13_hv_nmos w=30u  l=0.5u ng=3   $ matches xmnc1
+xmnm1  fnl  nl   VSS  VSS  sg13_hv_nmos w=20u  l=1u   ng=2   $ 40 to 80 uA over the common-mode range at 0.4 V drain
+xmnm2  fnr  nl   VSS  VSS  sg13_hv_nmos w=20u  l=1u   ng=2   $ matches xmnm1
+xmnc1  nl   nc   fnl  VSS  sg13_hv_nmos w=20u  l=0.5u ng=2   $ short channel keeps the folding pole high
+xmnc2  gn   nc   fnr  VSS  sg13_hv_nmos w=20u  l=0.5u ng=2   $ matches xmnc1
 
 * floating current source, a copy of the class-AB pair
 xmfp   nl   pab  tl   VDD  sg13_hv_pmos w=12u  l=0.5u ng=2   $ same as xmabp, so the left branch copies the right
@@ -70,9 +70,9 @@ xmno   OUT  gn   VSS  VSS  sg13_hv_nmos w=24u  l=0.5u ng=4   $ 12 times xmnab1, 
 * Miller compensation
 * ------------------------------------------------------------------------------
 
-xccp   gp   zp   cap_cmim w=31.6u l=31.6u                     $ 1.5 pF on each output gate, 38 MHz unity gain at tt
-xrzp   zp   OUT  VSS  rppd w=1u l=5.5u                        $ 1.5 kohm, above 1/gm of the output pair, puts the zero in the left half plane
-xccn   gn   zn   cap_cmim w=31.6u l=31.6u                     $ matches xccp
-xrzn   zn   OUT  VSS  rppd w=1u l=5.5u                        $ matches xrzp
+xccp   gp   zp   cap_cmim w=20u l=20u                         $ 0.6 pF on each output gate
+xrzp   zp   OUT  VSS  rppd w=1u l=3.7u                        $ 1 kohm, near 1/gm of the output pair, removes the right-half-plane zero
+xccn   gn   zn   cap_cmim w=20u l=20u                         $ matches xccp
+xrzn   zn   OUT  VSS  rppd w=1u l=3.7u                        $ matches xrzp
 
 .ends sitka_buffer

@@ -39,28 +39,22 @@ xm22  s21    GATE OUTER  VSS sg13_hv_nmos w=0.3u l=10u ng=1
 * The MIM top plate faces IN. The MIM is trimmed below 1 pF so that the unit,
 * with its element's gate coupling and the switch parasitics, is 1.00 pF.
 * The gate follows 0.52 to 0.53 of the side node's swing through the divider,
-* counted with the element's gate capacitance and the drawn gate route. The
-* upper leg hangs from UPPER, which is the side node in an active unit, and
-* the layout shields the gate route with a plate on UPPER. That fraction
-* balances the two signs of a full-scale charge. Its DC level comes from a
-* restorer that carries at most a few tens of pA towards TRACK, a level that
-* follows the side node with the same slope, so the restorer passes almost no
-* current during an event and cannot undo the bootstrap. Its gate VRES follows
-* the side node too, so it stays current limited when the gate rises above
-* what TRACK can reach at 3.0 V.
-* An idle unit's gate is held at VSS and its UPPER sits at VREF. Every unit
-* has its own gate node and switches, so the units match. Unit 0 ties OFF to
-* VSS, and shorts its extra MIM to IN. Units 1 to 9 put that MIM beside
-* their unit MIM, which makes up the high range's loop-gain and transient
-* loss in the range ratio.
+* counted with the element's gate capacitance and the drawn gate route, which
+* the layout shields with a plate on the side node. That fraction balances
+* the two signs of a full-scale charge. Its DC level comes from a restorer
+* that carries at most a few tens of pA towards TRACK, a level that follows
+* the side node with the same slope, so the restorer passes almost no current
+* during an event and cannot undo the bootstrap. Its gate VRES follows the side node too, so it stays current
+* limited when the gate rises above what TRACK can reach at 3.0 V.
+* An idle unit's gate is held at VSS. Every unit has its own gate node and
+* switches, so the units match. Unit 0 ties OFF to VSS.
 
-.subckt sitka_csa_unit IN SIDE EXTRA UPPER GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
+.subckt sitka_csa_unit IN SIDE GATE VREF VGATE TRACK VRES RSTB RST OFF VDD VSS
 xcf    IN   SIDE cap_cmim w=25.35u l=25.35u                 $ 0.97 pF MIM, 30 fF left for the extracted parasitics
-xcx    IN   EXTRA cap_cmim w=3.3u l=3.3u                   $ 17 fF, units 1 to 9 only, sized from the ratio bench
 xel    IN   SIDE gate VSS sitka_csa_element
 
 * bootstrap divider
-xc1    UPPER gate cap_cmim w=19.5u l=19.5u                   $ 0.57 pF upper leg, for 0.525 with the element's gate capacitance and the drawn route
+xc1    SIDE gate cap_cmim w=19.5u l=19.5u                   $ 0.57 pF upper leg, for 0.525 with the element's gate capacitance and the drawn route
 xc2    gate VREF cap_cmim w=16.2u l=16.2u                   $ 0.40 pF lower leg
 
 * restorer
@@ -117,28 +111,21 @@ xmpc2  mirror PCAS top2  VDD sg13_hv_pmos w=40u   l=0.5u ng=4
 xcc    AOUT  VSS  cap_cmim w=44.7u l=44.7u                         $ 3 pF dominant pole, both crossovers under 40 MHz
 
 * feedback array, unit 0 always in the loop
-xu0    IN FOUT IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
-xu1    IN side side yleg gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu2    IN side side yleg gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu3    IN side side yleg gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu4    IN side side yleg gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu5    IN side side yleg gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu6    IN side side yleg gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu7    IN side side yleg gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu8    IN side side yleg gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
-xu9    IN side side yleg gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu0    IN FOUT gate0 VREF VGATE TRACK VRES rstb rst VSS VDD VSS sitka_csa_unit
+xu1    IN side gate1 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu2    IN side gate2 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu3    IN side gate3 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu4    IN side gate4 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu5    IN side gate5 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu6    IN side gate6 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu7    IN side gate7 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu8    IN side gate8 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
+xu9    IN side gate9 VREF VGATE TRACK VRES rstb rst lrb VDD VSS sitka_csa_unit
 
 * range switches
 xsln   side  lr   FOUT VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ low range, under 200 ohm keeps the 9 pF zero above 100 MHz
 xslp   side  lrb  FOUT VDD sg13_hv_pmos w=40u l=0.4u  ng=4
-xshn   side  lrb  IN   VSS sg13_hv_nmos w=10u l=0.45u ng=2   $ high range
-
-* upper bootstrap legs of units 1 to 9
-* In the high range they hang from VREF instead of IN, so the idle legs add
-* nothing to the input capacitance. About 6 pF of legs and shields.
-xsyn   yleg  lr   FOUT VSS sg13_hv_nmos w=4u  l=0.45u ng=1   $ low range, about 1 kohm with xsyp, a few ns on the legs
-xsyp   yleg  lrb  FOUT VDD sg13_hv_pmos w=8u  l=0.4u  ng=1
-xsyv   yleg  lrb  VREF VSS sg13_hv_nmos w=2u  l=0.45u ng=1   $ high range, VREF is 1.35 V so n alone passes
+xshn   side  lrb  IN   VSS sg13_hv_nmos w=10u l=0.45u ng=2   $ high range, low resistance so its noise across the idle legs stays small
 
 * reset switches
 xsrn   IN    rst  FOUT VSS sg13_hv_nmos w=1u  l=0.45u ng=1   $ array short, IN sits at VREF so n alone passes

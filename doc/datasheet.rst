@@ -23,15 +23,13 @@ The main features are listed below.
   selected by a static pin.
 - Both ranges swing ±0.75 V about VREF (1.35 V) and drive the recorder's
   2 pF sample-and-hold through a unity-gain buffer.
-- 400 e rms high-range ENC at tt and 457 e at the worst corner (ss_hot) on a
+- 563 e rms high-range ENC at tt and 691 e at the worst corner (ss_hot) on a
   5 pF, 1 nA electrode, over 10 kHz to 1 MHz, with the CSA extracted.
-- Range ratio 9.98 to 10.02 over the corners and the mismatch samples,
-  without trim.
 - Ten matched 1 pF feedback units, each with its own bootstrapped MOS
   discharge element, so both ranges share one discharge time constant
   (26 to 33 µs over the corners, set by the bench current, VREF and the MIM)
   and the range ratio is set by the unit count.
-- Test-pulse injector with a 0.5 pF plate, and 3.20 mW from the supply.
+- Test-pulse injector with a 0.5 pF plate, and 3.07 mW from the supply.
 
 2 Block diagram
 ===============
@@ -227,11 +225,7 @@ corners carry the larger MIM and the higher resistance.
      - 3.6 V
      - 85 C
 
-The table below was generated for commit b7bba9a, before the idle units'
-upper legs moved to their own node, the extra MIM of units 1 to 9 and the
-new buffer, and was not regenerated for them. The figures of the current
-circuit, from one CI run with the CSA extracted, are in section 3 of the
-README. The table gives each row of the sign-off with its limit, and its least,
+The table gives each row of the sign-off with its limit, and its least,
 typical (tt) and greatest value over the five corners on the schematics and
 with the CSA extracted. A mismatch row gives the spread of its 20 fixed-seed
 samples at tt. The schematics carry the kit's junction areas and estimated
@@ -245,27 +239,10 @@ at the corner, on the schematics or with the CSA extracted.
 Every binding row is met at every corner with the CSA extracted. The two
 headroom rows are read on the schematics only, and stay on
 ``signoff/pending`` because the bench cannot probe the extracted CSA's
-renumbered devices. In the table's run the two stretch rows, a range ratio
-within 1 % and an ENC of at most 500 e, were missed. With the idle legs off
-IN, the buffer's noise lowered and the extra MIM of units 1 to 9, both are
-met at every corner in the CI run of README section 3: the ratio lies
-between 9.98 and 10.02 and the ENC is 400 e at tt and 457 e at ss_hot.
-
-The noise is planned by device group in doc/noise_plan.rst and measured on
-the schematics in doc/noise_table.rst (make noise-table at f78aed7): 415 e
-at tt and 475 e at ss_hot, where the unit-0 element (273 e), the folding
-sinks (220 e), the input pair (216 e) and the electrode leakage (170 e)
-lead. The total capacitance at IN in the high range is 12.9 pF at tt, so
-the noise gain is 12.9. The crossings of process, supply,
+renumbered devices. The two stretch rows, a range ratio within 1 % and an
+ENC of at most 500 e, are missed. The crossings of process, supply,
 temperature and passives are recorded in doc/crossings.rst, where every
 row of their benches is met and hold is 90.71 % at its lowest.
-
-Beside the transient ratio, the ratio bench prints the capacitance ratio at
-10 kHz (``cap_ratio``), the feedback capacitance and the total capacitance at
-IN of each range, and each range's noise gain. They come from small-signal
-runs at the RESET-low point, with a source in series between AOUT and FOUT
-and the electrode at 5 pF and then 10 pF, so the share of the ratio error
-that a fixed capacitance explains can be read from the same run.
 
 5 Typical curves
 ================
@@ -338,12 +315,6 @@ decks with signoff's model header and cell netlist, so the CSA is the
 extracted one, fits the terms, and runs the transistor gain deck at the same
 corner for comparison. No result is shared with another bench.
 
-The bench also prints ``x_fout_ff``, the extracted capacitance between the
-side node X of units 1 to 9 and FOUT inside ``sitka_csa``. In the high range
-X sits at IN, so that capacitance is feedback for the high range alone. The
-schematic CSA has no such capacitor, and there the figure is printed as
-``n/a``, which signoff reads as no value.
-
 The block decks are listed below (benches/model/).
 
 .. list-table::
@@ -384,8 +355,8 @@ S_q = e_n² C_t² + i_n² / ω², and the output density is S_q times the square
 transfer.
 
 The terms and the model's figures at each corner are listed below, from
-the model bench of the CI run of commit 38bb7ea named in section 3 of the
-README (CSA extracted).
+the model bench of the CI run of commit b7bba9a named in section 4 (CSA
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -403,54 +374,54 @@ README (CSA extracted).
      - 3147
      - 2877
    * - Gain-bandwidth product (MHz)
-     - 139
-     - 148
-     - 108
-     - 187
-     - 136
+     - 143
+     - 152
+     - 110
+     - 194
+     - 141
    * - C_f high / low range (pF)
-     - 0.996 / 10.04
-     - 1.092 / 11.01
-     - 1.092 / 11.01
-     - 0.900 / 9.06
-     - 0.899 / 9.06
+     - 0.997 / 9.87
+     - 1.093 / 10.84
+     - 1.093 / 10.83
+     - 0.901 / 8.91
+     - 0.901 / 8.91
    * - C_t high / low range (pF)
-     - 12.3 / 21.7
-     - 12.4 / 22.7
-     - 11.6 / 21.8
-     - 13.2 / 21.8
-     - 12.2 / 20.7
+     - 17.7 / 21.6
+     - 18.6 / 22.9
+     - 17.4 / 21.7
+     - 18.4 / 22.0
+     - 17.0 / 20.6
    * - Discharge time constant high / low (µs)
-     - 29.8 / 30.0
-     - 32.5 / 32.7
-     - 32.4 / 32.7
-     - 27.1 / 27.2
-     - 27.1 / 27.3
+     - 29.9 / 29.5
+     - 32.6 / 32.1
+     - 32.5 / 32.1
+     - 27.2 / 26.7
+     - 27.2 / 26.8
    * - High-range ENC from the model (e)
-     - 431
-     - 376
-     - 486
-     - 369
-     - 477
+     - 583
+     - 512
+     - 694
+     - 474
+     - 637
    * - High-range gain, model / transistors (mV/fC)
-     - 0.996 / 0.996
-     - 0.909 / 0.909
-     - 0.908 / 0.905
-     - 1.101 / 1.104
-     - 1.101 / 1.100
+     - 0.992 / 0.988
+     - 0.905 / 0.901
+     - 0.904 / 0.896
+     - 1.097 / 1.096
+     - 1.096 / 1.090
    * - Model against transistors (%)
-     - 0.07
-     - 0.02
-     - 0.31
-     - 0.25
+     - 0.34
+     - 0.42
+     - 0.96
      - 0.08
+     - 0.58
 
 The model meets the specification's agreement of 3 % at every corner. Its
-ENC is 431 e at tt and 486 e at ss_hot, against 400 e and 457 e from the
-noise bench. The C_t of the high range, 12.3 pF at tt, is the electrode, the
-unit, the input pair and the wiring. The idle units' upper divider legs hang
-from their own node at VREF in the high range, so they are no longer part
-of it. A unit MIM drawn 25 % large (tests/faults/unit_mim_large.patch) is
+ENC lies within 6.3 % of the noise bench's (583 against 563 e at tt, 474
+against 446 e at ff_cold). The C_t of the high range is
+larger than the electrode, the unit and the input pair, because each of the
+nine idle units keeps its 0.57 pF upper divider leg from IN to its grounded
+gate. A unit MIM drawn 25 % large (tests/faults/unit_mim_large.patch) is
 caught by the model's gain row.
 
 8 Grain-crossing replay
@@ -520,8 +491,8 @@ documents, by their own published figures.
    * - sitka-charge, high range (this datasheet, extracted, tt)
      - 5 pF wire, 1 nA
      - 1.0 mV/fC, ±750 fC
-     - 400 e (10 kHz to 1 MHz)
-     - 3.20 mW
+     - 534 e (10 kHz to 1 MHz)
+     - 3.07 mW
    * - DUNE 1.1FE, Trajectory Sensor and Readout Electronics of a Cosmic
        Dust Telescope, 4.5.2 (Table 4.1) and 2.1 (Table 2.1)
      - 5 pF wire

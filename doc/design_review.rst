@@ -238,15 +238,3 @@ The first cut was reviewed with its measured cases (R1 to R15) and the plan's re
      - The restorer conducts during events of both signs, and a train settles the gates off their target.
      - The divider is resized and the gate routes shielded, so the drawn fraction is 0.516 to 0.529; TRACK's slope is set to 0.525 and VRES follows 0.68 to 0.71 (failures section 24). The restorer still carries up to 6.1 nA on a falling edge and 51 pA after a rising one, 0.97 fC an event at most (failures section 26.1, pending restorer_event_current). The event run lasts 25 ms, over three restorer time constants, at ff_cold and ss_cold with both signs.
      - Row fraction (0.516 worst); ``make restorer`` and ``make event-rate`` (README section 2, failures section 26).
-   * - R24
-     - Gate shields on the side node put the idle legs back on IN in the high range.
-     - The upper legs and the gate-route shields of units 1 to 9 hang from yleg, tied to FOUT in the low range and to VREF in the high range (failures section 27.1).
-     - Rows enc_high and enc_high_stretch, and the ratio bench's capacitance at IN of each range, in the CI run of README section 3.
-   * - R25
-     - The yleg switches and rail could add side-to-FOUT capacitance, which is feedback in the high range alone.
-     - The yleg rail follows the side rail and its guard tracks, and the yleg switches sit in the switch row beside the range switches. The extracted side-to-FOUT capacitance is printed by the model bench (``x_fout_ff``).
-     - Rows ratio and ratio_mismatch at every corner, and ``x_fout_ff``, in the CI run of README section 3.
-   * - R26
-     - The 2 % ratio error is not a fixed capacitance.
-     - The ratio bench prints the 10 kHz capacitance ratio beside the transient ratio. The extra MIM of units 1 to 9 (3.3 µm square, about 17 fF) is sized from the ratio bench on the extracted CSA with the legs off IN, and low-range recovery at ss_cold is checked with it (failures section 27.3).
-     - Rows ratio_stretch and recovery, in the CI run of README section 3.

@@ -1215,88 +1215,3 @@ crossing corners with the CSA extracted. Hold is 90.71 % at its worst, at
 ss_bcs_cold, where it was 88.56 % before (doc/crossings.rst). The run before
 it, at commit 3ba907a, found no operating point at ss_cold_3v6 (section
 26.2).
-
-27 Stretch rows: input capacitance, buffer noise and range ratio
-================================================================
-
-27.1 Idle upper legs on IN
---------------------------
-
-Cause. In the high range the side node of units 1 to 9 is tied to IN and
-each idle gate is held at VSS, so every idle unit's upper bootstrap leg and
-its gate-route shield hung from IN to an AC ground. The extracted high-range
-ENC was 691 e at ss_hot (CI run of b7bba9a), and the schematic gave 717 e
-(``make noise-table`` at 3ba907a).
-
-Fix. The upper legs and the shields of units 1 to 9 hang from their own node
-yleg, which a CMOS switch ties to FOUT in the low range and an NMOS switch
-ties to VREF in the high range. The yleg rail follows the side rail and its
-guard tracks, so it screens side from the rails that follow FOUT. With the
-CSA extracted at tt (ratio bench at commit 7cacbe6), the total capacitance
-at IN in the high range is 12.9 pF and the noise gain 12.9, and the model
-bench gives 12.3 pF at 10 kHz (17 pF before). The extracted capacitance
-from side to FOUT is 5.41 fF (model bench, same run; 5.32 fF before). The
-ENC with the CSA extracted fell to 482 e at ss_hot (commit 15bcca4). On the
-schematic it is 432 e at tt and 500 e at ss_hot (commit 15bcca4). The low
-range's fraction, for gate0 and gate1, its phase margin and the range change
-are given in the README from the CI run of section 3.
-
-27.2 Buffer phase margin with larger input pairs
-------------------------------------------------
-
-The buffer's noise (178 e at ss_hot) came mostly from the flicker of its
-bottom mirror (xmnm1 and xmnm2) and from a pair gm of only 375 µS. A first
-cut with 60 µA tails, 80 µA top sources, a 40u/2u mirror, 1.2 pF Miller
-capacitors and 1 kohm zero resistors lost the buffer's phase margin, 49.2
-deg at ff_cold. The larger pairs and sources loaded the folding nodes, the
-mirror gates put 0.44 pF on node nl, and the 48 µA branch upset the class-AB
-copy, so the output quiescent current fell from 118 to 99 µA. With the top
-sources at 70 µA the branch is 40 µA again and the quiescent current 119 µA,
-and 1.5 pF Miller capacitors with 1.48 kohm zero resistors give 64.4 deg
-worst (ff_hot). A 20u/2u mirror was rejected because its gate sat 160 mV
-above gn and starved the floating source (1.1 µA against 11.6 µA). A 40u/2u
-mirror cut the buffer's own saturation margins to 57 mV at ff_hot, so the
-mirror is 50u/2u. The Buffer group is 82 e at ss_hot and 63 e at tt on the
-schematic (commit 1df2485).
-
-27.3 Range ratio
-----------------
-
-The ratio was 9.72 to 9.77 over the corners with the CSA extracted (CI run
-of b7bba9a). Attempt 1 gives units 1 to 9 an extra 3.3 µm MIM
-(about 17 fF) beside the unit MIM, drawn in every tile and shorted to IN in
-unit 0, so the tiles stay alike. It gave 10.009 at tt and 9.980 at ff_hot
-(commit 587d05b), with a 10 kHz capacitance ratio of 10.069 at tt (commit
-7cacbe6). The
-low-range recovery at ss_cold with the larger units is 0.26 %FS (commit
-7cacbe6).
-
-27.4 Amplifier core
--------------------
-
-The plan's step for the input pair and the folding sinks (about twice the
-tail current, longer sinks at the same saturation voltage, a larger
-compensation MIM, about 1 mW) was not built. The schematic total at ss_hot
-is 475 e, 5 e over the 470 e of doc/noise_plan.rst.
-
-27.5 Stalled ratio samples
---------------------------
-
-The CI run of commit 38bb7ea stopped the ratio bench's mismatch samples 11
-and one more at tt after 30 min each, in the low-range transient. The bench
-had joined AOUT to FOUT through a 0 V source for its small-signal runs. With
-that source replaced by a 1 mohm resistor, a copy of sample 11 finished its
-low-range transient in about 30 s. Commit a69ad33 keeps 1 mohm in the
-transients, raises it to 1 kohm for the small-signal runs and drives them
-with a current source across it. A copy of sample 11 with that deck ran
-every transient and small-signal run (ratio 10.008), and the nominal tt run
-gives the same capacitance ratio as before (10.069).
-
-With the stall gone, the CI run of a69ad33 found mismatch sample 16 at tt
-with its small-signal operating point (RESET low, high range, from the
-operating-point hints) at IN 0.48 V and OUT 2.22 V, and its post script
-refused the whole run, so the ratio row had no value for that sample. Its
-transients, which start from RESET, give a ratio of 10.006. The post script
-now gives the capacitance figures as n/a with the reason on stderr when that
-operating point is off, and keeps the transient ratio. The second operating
-point is listed in signoff/pending (ratio_ac_operating_point).

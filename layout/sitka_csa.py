@@ -278,14 +278,12 @@ def pieces(kind, w, l, ng, d, g, s, b, most=16.0):
 # ------------------------------------------------------------------------------
 
 GUARD = {'IN': 2.0, 'side': 2.0}
-RANK  = {'IN': 0, 'side': 1, 'yleg': 1.2, 'FOUT': 3}
+RANK  = {'IN': 0, 'side': 1, 'FOUT': 3}
 
-# The upper-leg rail yleg follows the side rail and its guard tracks, so it
-# screens side from every rail that follows FOUT. In the high range side sits
-# at IN and yleg at VREF, and any capacitance from side to FOUT adds to unit
-# 0's feedback alone. The gate rail sits next to yleg in the top channel and
-# nearest the band in the bottom one, so the shield's column to yleg crosses
-# no rail that follows FOUT, such as TRACK and VRES.
+# The gate rail sits next to the side rail in the top channel and nearest the
+# band in the bottom one, so the shield's column to the side rail crosses no
+# rail that follows FOUT, such as TRACK and VRES. In the high range any such
+# crossing of X would add to unit 0's feedback capacitance.
 CHANNEL_RANK = {'t': {'gate': 1.5}, 'b': {'gate': 4}}
 
 
@@ -373,19 +371,19 @@ def draw_rows(rows, port_names):
                 stack(x, rail[0], 2, 3)
                 rail[1].append(x)
 
-        # Metal1 plates on the upper-leg node under each gate rail
+        # Metal1 plates on the side node under each gate rail
         # They move the rails' capacitance from VSS onto the upper bootstrap
         # leg. A Metal3 column at the plate's left end ties both plates to the
-        # upper-leg rail of the top channel.
-        for net, (upper, x) in row.shields.items():
+        # side rail of the top channel.
+        for net, (side, x) in row.shields.items():
             low, high = rails[(id(row), 'b', net)], rails[(id(row), 't', net)]
-            upper_y = tracks['t'][upper]
+            side_y = tracks['t'][side]
             for rail_y, xs in (low, high):
                 box('Metal1', x - 0.3, rail_y - 0.3, max(xs) + 0.5, rail_y + 0.3)
                 stack(x, rail_y, 1, 3)
-            box('Metal3', x - 0.15, low[0], x + 0.15, max(upper_y, high[0]))
-            stack(x, upper_y, 2, 3)
-            rails[(id(row), 't', upper)][1].append(x)
+            box('Metal3', x - 0.15, low[0], x + 0.15, max(side_y, high[0]))
+            stack(x, side_y, 2, 3)
+            rails[(id(row), 't', side)][1].append(x)
         y = mim_y + above + 1.0
 
     # trunks on Metal4 for every net with more than one rail
@@ -482,8 +480,6 @@ def switches_logic():
         ('xsln', 20.0, 0.45, 2, 'side', 'lr',       'FOUT', 'VSS'),
         ('xshn', 10.0, 0.45, 2, 'side', 'lrb',      'IN',   'VSS'),
         ('xsrn',  1.0, 0.45, 1, 'IN',   'rst',      'FOUT', 'VSS'),
-        ('xsyn',  4.0, 0.45, 1, 'yleg', 'lr',       'FOUT', 'VSS'),
-        ('xsyv',  2.0, 0.45, 1, 'yleg', 'lrb',      'VREF', 'VSS'),
     ]
     pmos = [
         ('xrp1',  2.0, 0.4,  1, 'rstb', 'RESET',    'VDD',  'VDD'),
@@ -491,7 +487,6 @@ def switches_logic():
         ('xlp1',  2.0, 0.4,  1, 'lrb',  'LOWRANGE', 'VDD',  'VDD'),
         ('xlp2',  2.0, 0.4,  1, 'lr',   'lrb',      'VDD',  'VDD'),
         ('xslp', 40.0, 0.4,  4, 'side', 'lrb',      'FOUT', 'VDD'),
-        ('xsyp',  8.0, 0.4,  1, 'yleg', 'lrb',      'FOUT', 'VDD'),
     ]
     return Row(arrange(with_taps(section('n', nmos), 'p', 'VSS') + with_taps(section('p', pmos), 'n', 'VDD'), 0.0))
 
@@ -499,7 +494,7 @@ def switches_logic():
 # Feedback unit array
 # ------------------------------------------------------------------------------
 # Ten unit tiles in two rows, in an order whose pairs mirror through the
-# array's centre, inside a ring of dummy tiles that hold the four MIMs alone.
+# array's centre, inside a ring of dummy tiles that hold the three MIMs alone.
 # Each tile holds its MIMs over a band with the element and the gate switches.
 # Names with a dot are the unit's own nets.
 
@@ -512,20 +507,18 @@ UNIT_DEVICES = [  # name  kind  w    l     ng  d       g       s        b
     ('xrx',  'n', 0.3, 2.0,  1, 'rx',   'OFF',   'VSS',   'VSS'),
     ('xoff', 'n', 1.0, 2.0,  1, 'gate', 'OFF',   'VSS',   'VSS'),
 ]
-UNIT_PORTS = ('IN', 'SIDE', 'EXTRA', 'UPPER', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
+UNIT_PORTS = ('IN', 'SIDE', 'gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'RSTB', 'RST', 'OFF', 'VDD', 'VSS')
 
 
 def unit_array():
-    sizes = dict(cf=25.35, c1=19.5, c2=16.2, cx=3.3, element=22, pitch=92.0, columns=7)
+    sizes = dict(cf=25.35, c1=19.5, c2=16.2, element=22, pitch=92.0, columns=7)
     order = [[1, 3, 0, 5, 7], [8, 6, 9, 4, 2]]
-    ports = {0: ('IN', 'FOUT', 'IN', 'FOUT', 'u0.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
+    ports = {0: ('IN', 'FOUT', 'u0.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'VSS', 'VDD', 'VSS')}
 
     def mims(x0, nets=None):
         n = nets or {}
-        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE', 2.0, 8.0), (sizes['c1'], 30.0, 'UPPER', 'gate', 2.0, 8.0),
-                 (sizes['c2'], 55.0, 'gate', 'VREF', 2.0, 8.0), (sizes['cx'], 76.0, 'IN', 'EXTRA', 0.8, 2.9)]
-        return [Mim(side, x0 + x, 0.0, n.get(top), n.get(bottom), top_tab, bottom_tab)
-                for side, x, top, bottom, top_tab, bottom_tab in spots]
+        spots = [(sizes['cf'], 0.0, 'IN', 'SIDE'), (sizes['c1'], 30.0, 'SIDE', 'gate'), (sizes['c2'], 55.0, 'gate', 'VREF')]
+        return [Mim(side, x0 + x, 0.0, n.get(top), n.get(bottom)) for side, x, top, bottom in spots]
 
     rows = []
     for units in order:
@@ -536,10 +529,10 @@ def unit_array():
                 caps += mims(x0)
                 continue
             unit = units[column - 1]
-            outer = ports.get(unit, ('IN', 'side', 'side', 'yleg', f'u{unit}.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
+            outer = ports.get(unit, ('IN', 'side', f'u{unit}.gate', 'VREF', 'VGATE', 'TRACK', 'VRES', 'rstb', 'rst', 'lrb', 'VDD', 'VSS'))
             nets = dict(zip(UNIT_PORTS, outer))
             local = lambda net: nets.get(net, f'u{unit}.{net}')
-            own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'EXTRA', 'UPPER', 'gate', 'VREF')})
+            own = mims(x0, {name: local(name) for name in ('IN', 'SIDE', 'gate', 'VREF')})
             caps += own
             reserved = [(x - 1.0, x + 1.0) for mim in own for _, x in mim.landings()]
             switches = [Mos(kind, w, l, ng, *map(local, (d, g, s, b)))
@@ -554,7 +547,7 @@ def unit_array():
             # inside its own tile and never runs beside another unit's gate.
             element_x = placed[first][0]
             join_x[f'u{unit}'] = element_x + 3.5
-            shields[local('gate')] = (nets['UPPER'], element_x + 2.0)
+            shields[local('gate')] = (nets['SIDE'], element_x + 2.0)
         rows.append(Row(placed, caps, join_x, shields=shields))
     ring = [mim for column in range(sizes['columns']) for mim in mims(column * sizes['pitch'])]
     return [Row([], ring, like=rows[0])] + rows + [Row([], ring, like=rows[0])]

@@ -70,13 +70,8 @@ def read_table(path, columns):
 
 
 def print_figures(figures):
-    # A figure that does not apply to this netlist is None. It is printed as
-    # n/a, which signoff reads as no value, so it cannot pass for a zero.
     for name, value in figures.items():
-        if value is None:
-            print(f"{name} = n/a")
-        else:
-            print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 def folder_main(prog, description, figures_of, argv=None):

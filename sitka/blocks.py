@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, print_figures, read_table, read_text
+from sitka import InputError, print_figures, read_table
 from sitka import model
 from sitka import replay
 from sitka import transient
@@ -179,76 +179,6 @@ def read_buffer(folder):
     return sweep[:, 1], sweep[:, 2], bandwidth
 
 
-# Capacitance from the side node X of units 1 to 9 to FOUT. In the high range
-# X sits at IN, so this is feedback for that range alone.
-CSA_CELL    = "sitka_csa"
-SIDE_NET    = "side"
-FOUT_NET    = "fout"
-SPICE_UNIT  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SPICE_VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
-
-
-def spice_value(text):
-    match = SPICE_VALUE.match(text)
-    if not match:
-        return None
-    return float(match[1]) * SPICE_UNIT.get((match[2] or "").lower(), 1.0)
-
-
-def cell_lines(path, cell):
-    """The element lines of one subcircuit, continuation lines joined, nested subcircuits left out."""
-    joined = []
-    for line in read_text(path).splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
-    body, depth, found = [], 0, False
-    for line in joined:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if depth == 0 and len(words) > 1 and words[1].lower() == cell:
-                found = True
-            if found:
-                depth += 1
-            continue
-        if found and keyword == ".ends":
-            depth -= 1
-            if depth == 0:
-                return body
-            continue
-        if found and depth == 1:
-            body.append(words)
-    if found:
-        raise InputError(f"{path}: .subckt {cell} has no .ends")
-    raise InputError(f"{path}: no .subckt {cell}")
-
-
-def side_to_fout_f(path):
-    """Sum of the capacitors between X and FOUT in the CSA, or None where the CSA holds no capacitor."""
-    # The schematic CSA has MIMs (X elements) and no C element, so there the
-    # figure does not apply; an extracted CSA carries its wiring as C elements.
-    capacitors = [words for words in cell_lines(path, CSA_CELL) if words[0][0].lower() == "c"]
-    if not capacitors:
-        return None
-
-    total = 0.0
-    for words in capacitors:
-        if len(words) < 4:
-            raise InputError(f"{path}: capacitor line too short: {' '.join(words)!r}")
-        if {words[1].lower(), words[2].lower()} != {SIDE_NET, FOUT_NET}:
-            continue
-        value = spice_value(words[3])
-        if value is None:
-            raise InputError(f"{path}: capacitor {words[0]} has no plain value ({words[3]!r})")
-        total += value
-    return total
-
-
 def read_noise(folder, name, electrode_f):
     table = read_table(folder / f"noise_{name}_{round(electrode_f * 1e12)}p.dat", 3)
     frequency, input_density = table[:, 0], table[:, 1]
@@ -392,9 +322,8 @@ def simulate(settings):
         finish_deck(started)
 
 
-def figures(folder, netlist):
+def figures(folder):
     channel, scopes, vref, terms = build(folder)
-    side_to_fout = side_to_fout_f(netlist)
     (folder / "model_terms.json").write_text(json.dumps(terms, indent=1) + "\n")
 
     transistor = transient.gain(folder)["gain_high"]
@@ -418,7 +347,6 @@ def figures(folder, netlist):
         "tau_low_us":      channel.discharge_time_constant(scopes["low"]) * 1e6,
         "enc_high_e":      channel.enc_electrons(scopes["high"]),
         "enc_low_e":       channel.enc_electrons(scopes["low"]),
-        "x_fout_ff":       None if side_to_fout is None else side_to_fout * 1e15,
     }
     result.update(replay.figures(channel, scopes))
     return result
@@ -427,19 +355,16 @@ def figures(folder, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="channel model from block runs at one corner")
     parser.add_argument("--folder", help="read the block outputs of an earlier run in this folder, simulate nothing")
-    parser.add_argument("--netlist", help="cell netlist of that run (default FOLDER/cells.spice)")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.folder:
             folder = Path(arguments.folder)
-            netlist = Path(arguments.netlist) if arguments.netlist else folder / "cells.spice"
         else:
             settings = environment()
             simulate(settings)
             folder = Path(settings["folder"])
-            netlist = Path(settings["netlist"])
-        print_figures(figures(folder, netlist))
+        print_figures(figures(folder))
     except (InputError, SimulationError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

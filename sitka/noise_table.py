@@ -27,7 +27,7 @@ GROUPS = [
     ("Cascodes",                        r"xcsa\.xm(c|pc)[12]"),
     ("PMOS mirror",                     r"xcsa\.xmp[12]"),
     ("Tail",                            r"xcsa\.xmt"),
-    ("Range and reset switches",        r"xcsa\.(xs(ln|lp|hn|rn|y[npv])|x[rl][np][12])"),
+    ("Range and reset switches",        r"xcsa\.(xs(ln|lp|hn|rn)|x[rl][np][12])"),
     ("Unit-0 element",                  r"xcsa\.xu0\.xel\.\w+"),
     ("Idle unit elements",              r"xcsa\.xu[1-9]\.xel\.\w+"),
     ("Bootstrap and gate devices",      r"xcsa\.xu\d\.\w+"),
@@ -199,111 +199,25 @@ def rerun(run_folder, output):
 # ------------------------------------------------------------------------------
 
 
-TOTAL_LABEL   = "Total"
-EARLIER_NAME  = "ss_hot"
-SOURCE_COMMIT = re.compile(r"source\s+tree\s+([0-9a-f]{7,40})\b")
+def table_rows(results):
+    rows = [(label, [results[corner][0][label] for corner in CORNERS]) for label, _ in GROUPS]
+    rows.append(("Total", [results[corner][1] for corner in CORNERS]))
+    return rows
 
 
-def table_rows(results, earlier=None):
-    """Rows of label and values; with an earlier column, a row missing from either side holds None."""
-    labels = [label for label, _ in GROUPS]
-    rows = [(label, [results[corner][0][label] for corner in CORNERS]) for label in labels]
-    rows.append((TOTAL_LABEL, [results[corner][1] for corner in CORNERS]))
-    if earlier is None:
-        return rows
-
-    dropped = [label for label in earlier if label not in labels and label != TOTAL_LABEL]
-    rows[-1:-1] = [(label, [None] * len(CORNERS)) for label in dropped]
-    return [(label, values + [earlier.get(label)]) for label, values in rows]
-
-
-def cell(value):
-    return f"{'-':>8}" if value is None else f"{value:8.0f}"
-
-
-def column_width(headings):
-    return max(8, *(len(heading) for heading in headings))
-
-
-def plain_table(rows, headings=CORNERS):
+def plain_table(rows):
     width = max(len(label) for label, _ in rows)
-    column = column_width(headings)
-    lines = [f"{'Group':<{width}}  " + "  ".join(f"{heading:>{column}}" for heading in headings)]
+    lines = [f"{'Group':<{width}}  " + "  ".join(f"{corner:>8}" for corner in CORNERS)]
     for label, values in rows:
-        lines.append(f"{label:<{width}}  " + "  ".join(f"{cell(value):>{column}}" for value in values))
+        lines.append(f"{label:<{width}}  " + "  ".join(f"{value:8.0f}" for value in values))
     return "\n".join(lines)
 
 
-# ------------------------------------------------------------------------------
-# Earlier table
-# ------------------------------------------------------------------------------
-
-
-def table_cells(line, rule):
-    """The stripped cells of one line of a reStructuredText simple table, cut where the rule's columns start."""
-    starts = [match.start() for match in re.finditer(r"=+", rule)]
-    ends = starts[1:] + [None]
-    return [line[start:end].strip() for start, end in zip(starts, ends)]
-
-
-def is_rule(line):
-    return bool(line.strip()) and set(line.strip()) <= {"=", " "} and "  " in line.strip()
-
-
-def read_earlier(path, name=EARLIER_NAME):
-    """The column headed name of a generated noise table, by group, and the source tree it names."""
-    lines = read_text(path).splitlines()
-    rules = [index for index, line in enumerate(lines) if is_rule(line)]
-    if len(rules) < 3:
-        raise InputError(f"{path}: no table with a heading")
-    top, middle, bottom = rules[:3]
-    if middle != top + 2:
-        raise InputError(f"{path}:{top + 1}: expected one heading line between the first two rules")
-
-    rule = lines[top]
-    headings = table_cells(lines[top + 1], rule)
-    if name not in headings[1:]:
-        raise InputError(f"{path}: no column {name} (columns: {', '.join(headings)})")
-    index = headings.index(name)
-
-    values = {}
-    for number in range(middle + 1, bottom):
-        if not lines[number].strip():
-            continue
-        cells = table_cells(lines[number], rule)
-        label, text = cells[0], cells[index]
-        if not label:
-            raise InputError(f"{path}:{number + 1}: row without a group")
-        if label in values:
-            raise InputError(f"{path}:{number + 1}: group {label!r} appears twice")
-        if text == "-":
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise InputError(f"{path}:{number + 1}: not a number in column {name}: {text!r}") from None
-        if not math.isfinite(value) or value < 0:
-            raise InputError(f"{path}:{number + 1}: not a finite, non-negative noise: {text!r}")
-        values[label] = value
-
-    if TOTAL_LABEL not in values:
-        raise InputError(f"{path}: no {TOTAL_LABEL} row")
-    found = SOURCE_COMMIT.search(" ".join(lines))
-    return values, found[1] if found else None
-
-
-# ------------------------------------------------------------------------------
-# Document
-# ------------------------------------------------------------------------------
-
-
-def rst_document(rows, commit, earlier_commit=None, earlier_source=None):
-    headings = list(CORNERS) + ([earlier_commit] if earlier_commit else [])
+def rst_document(rows, commit):
     width = max(len(label) for label, _ in rows)
-    column = column_width(headings)
-    rule = "=" * width + "  " + "  ".join("=" * column for _ in headings)
-    header = f"{'Group':<{width}}  " + "  ".join(f"{heading:>{column}}" for heading in headings)
-    body = [f"{label:<{width}}  " + "  ".join(f"{cell(value):>{column}}" for value in values) for label, values in rows]
+    rule = "=" * width + "  " + "  ".join("=" * 8 for _ in CORNERS)
+    header = f"{'Group':<{width}}  " + "  ".join(f"{corner:>8}" for corner in CORNERS)
+    body = [f"{label:<{width}}  " + "  ".join(f"{value:8.0f}" for value in values) for label, values in rows]
 
     title = "sitka-charge noise by device group"
     section = "1 Integrated noise at tt and ss_hot"
@@ -320,14 +234,6 @@ def rst_document(rows, commit, earlier_commit=None, earlier_source=None):
         "noise. The groups are listed in the table below.",
         width=78,
     )
-    if earlier_commit:
-        source = f" (source tree {earlier_source})" if earlier_source else ""
-        introduction += "\n\n" + textwrap.fill(
-            f"The column {earlier_commit} is the ss_hot column of doc/noise_table.rst "
-            f"as committed at {earlier_commit}{source}. A dash marks a group that "
-            "only one of the two tables has.",
-            width=78,
-        )
 
     text = [
         banner,
@@ -380,8 +286,6 @@ def main(argv=None):
     table_command.add_argument("tt")
     table_command.add_argument("ss_hot")
     table_command.add_argument("--output", help="reStructuredText file to write")
-    table_command.add_argument("--earlier", nargs=2, metavar=("TABLE", "COMMIT"),
-                               help="an earlier generated noise table and its commit, whose ss_hot column is added")
 
     arguments = parser.parse_args(argv)
 
@@ -390,16 +294,11 @@ def main(argv=None):
             rerun(arguments.run_folder, arguments.output)
             return 0
 
-        earlier, earlier_commit, earlier_source = None, None, None
-        if arguments.earlier:
-            earlier, earlier_source = read_earlier(arguments.earlier[0])
-            earlier_commit = arguments.earlier[1]
-
         results = {"tt": electrons(arguments.tt), "ss_hot": electrons(arguments.ss_hot)}
-        rows = table_rows(results, earlier)
-        print(plain_table(rows, list(CORNERS) + ([earlier_commit] if earlier_commit else [])))
+        rows = table_rows(results)
+        print(plain_table(rows))
         if arguments.output:
-            Path(arguments.output).write_text(rst_document(rows, source_commit(), earlier_commit, earlier_source))
+            Path(arguments.output).write_text(rst_document(rows, source_commit()))
     except InputError as error:
         print(f"sitka.noise_table: error: {error}", file=sys.stderr)
         return 1

@@ -3,16 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sitka import InputError, inl, print_figures, read_table, read_text
+from sitka import InputError, inl, print_figures, read_table
 from sitka import pulse as measure
 
 # ------------------------------------------------------------------------------
@@ -173,91 +171,6 @@ FUNCTION_PULSES = (
 )
 
 # ------------------------------------------------------------------------------
-# Capacitances at 10 kHz
-# ------------------------------------------------------------------------------
-
-# The ratio bench drives iinject across rinject, in series between AOUT and FOUT, with the
-# loop closed at the RESET-low point, and writes IN and FOUT at each
-# electrode capacitance.
-CAPACITANCE_HZ    = 10e3
-ELECTRODES_F      = (5e-12, 10e-12)
-OPERATING_BAND_V  = 0.05
-LEVEL_LINE        = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def read_levels(path):
-    levels = {}
-    for number, line in enumerate(read_text(path).splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = LEVEL_LINE.match(line)
-        if not match:
-            raise InputError(f"{path}:{number}: expected 'name = number', found {line!r}")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise InputError(f"{path}:{number}: not a number in {line!r}") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path}:{number}: non-finite value in {line!r}")
-        levels[match[1].lower()] = value
-    return levels
-
-
-def check_operating_point(path):
-    # A failed operating point silently turns into a transient one.
-    levels = read_levels(path)
-    missing = [name for name in ("v(in)", "v(out)", "v(vref)") if name not in levels]
-    if missing:
-        raise InputError(f"{path}: no {', '.join(missing)}")
-    if abs(levels["v(in)"] - levels["v(vref)"]) > OPERATING_BAND_V or abs(levels["v(out)"] - levels["v(in)"]) > OPERATING_BAND_V:
-        raise InputError(
-            f"{path}: operating point off (IN {levels['v(in)']:.4g} V, OUT {levels['v(out)']:.4g} V, "
-            f"VREF {levels['v(vref)']:.4g} V)")
-
-
-def electrode_file(range_name, electrode_f):
-    return f"ratio_ac_{range_name}_{round(electrode_f * 1e12)}p.dat"
-
-
-def read_in_over_fout(path):
-    table = read_table(path, 5)
-    if len(table) != 1:
-        raise InputError(f"{path}: expected one frequency, found {len(table)}")
-    frequency, in_real, in_imag, fout_real, fout_imag = table[0]
-    if abs(frequency / CAPACITANCE_HZ - 1) > 1e-6:
-        raise InputError(f"{path}: frequency {frequency:.6g} Hz, expected {CAPACITANCE_HZ:.6g} Hz")
-    fout = complex(fout_real, fout_imag)
-    if fout == 0:
-        raise InputError(f"{path}: FOUT does not move")
-    return complex(in_real, in_imag) / fout
-
-
-def input_capacitances(ratio_1, ratio_2, electrode_1, electrode_2, frequency):
-    """Feedback and total capacitance at IN from IN / FOUT at two electrodes."""
-    # 1 / r = 1 + (Y_shunt + j w C_e) / Y_f holds for any linear circuit, so
-    # two electrodes give Y_f, and Y_f / r is every admittance at IN.
-    omega = 2 * math.pi * frequency
-    change = 1 / ratio_2 - 1 / ratio_1
-    if change == 0:
-        raise InputError("IN over FOUT does not change with the electrode")
-    feedback = 1j * omega * (electrode_2 - electrode_1) / change
-    total = feedback / ratio_1
-    return feedback.imag / omega, total.imag / omega
-
-
-def range_capacitances(folder, range_name):
-    folder = Path(folder)
-    check_operating_point(folder / f"ratio_op_{range_name}.txt")
-    ratios = [read_in_over_fout(folder / electrode_file(range_name, electrode)) for electrode in ELECTRODES_F]
-    feedback, total = input_capacitances(*ratios, *ELECTRODES_F, CAPACITANCE_HZ)
-    if not feedback > 0 or not total > feedback:
-        raise InputError(
-            f"{range_name} range: feedback {feedback * 1e12:.4g} pF and total {total * 1e12:.4g} pF at IN "
-            "are not a feedback capacitance inside a larger total")
-    return feedback, total
-
-
-# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -290,35 +203,10 @@ def range_gain(folder, range_name):
     return measure.gain_mv_per_fc(drifting_step(folder, positive), drifting_step(folder, negative), positive.charge)
 
 
-CAPACITANCE_FIGURES = ("cap_ratio", "cf_high_pf", "cf_low_pf", "c_in_high_pf", "c_in_low_pf",
-                       "noise_gain_high", "noise_gain_low")
-
-
 def ratio(folder):
     gain_high = range_gain(folder, "high")
     gain_low = range_gain(folder, "low")
-    figures = {"gain_high": gain_high, "gain_low": gain_low, "ratio": gain_high / gain_low}
-
-    # The small-signal runs start from a RESET-low operating point of their
-    # own, which a mismatch sample can miss. Their figures then print as n/a
-    # with the reason on stderr, and the transient ratio still stands.
-    try:
-        feedback_high, total_high = range_capacitances(folder, "high")
-        feedback_low, total_low = range_capacitances(folder, "low")
-    except InputError as error:
-        if "operating point off" not in str(error):
-            raise
-        print(f"sitka.transient: warning: capacitance figures not given: {error}", file=sys.stderr)
-        return figures | {name: None for name in CAPACITANCE_FIGURES}
-    return figures | {
-        "cap_ratio":       feedback_low / feedback_high,
-        "cf_high_pf":      feedback_high * 1e12,
-        "cf_low_pf":       feedback_low * 1e12,
-        "c_in_high_pf":    total_high * 1e12,
-        "c_in_low_pf":     total_low * 1e12,
-        "noise_gain_high": total_high / feedback_high,
-        "noise_gain_low":  total_low / feedback_low,
-    }
+    return {"gain_high": gain_high, "gain_low": gain_low, "ratio": gain_high / gain_low}
 
 
 def linearity(folder):

@@ -2,13 +2,10 @@
 # test_drift.py: steps on a drifting baseline, sitka.pulse and the ratio bench
 # ------------------------------------------------------------------------------
 
-import shutil
-
 import numpy as np
 import pytest
 
 import waveforms
-from conftest import PROJECT_ROOT
 from sitka import InputError, pulse, transient
 
 CHARGE_S = transient.CHARGE_EARLY_S
@@ -122,8 +119,6 @@ def write_ratio(folder, gains, drifts):
         for case in transient.ratio_cases(range_name):
             time, out = drifting(-case.charge * gain, drift=drifts[range_name])
             write(folder, case.file, time, out)
-    for path in (PROJECT_ROOT / "tests" / "cases" / "ratio_capacitance").iterdir():
-        shutil.copy(path, folder / path.name)
 
 
 def test_ratio_on_drifting_baselines(tmp_path):

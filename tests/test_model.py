@@ -7,11 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from conftest import PROJECT_ROOT
-from sitka import InputError, blocks, grain, model, print_figures, replay, transient
+from sitka import InputError, blocks, grain, model, replay, transient
 
-PICO  = 1e-12
-CASES = PROJECT_ROOT / "tests" / "cases"
+PICO = 1e-12
 
 
 def ideal_channel():
@@ -203,52 +201,6 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(InputError, match="SIGNOFF_HEADER"):
         blocks.environment()
-
-
-# ------------------------------------------------------------------------------
-# Capacitance from X to FOUT
-# ------------------------------------------------------------------------------
-
-
-def test_side_to_fout_sums_both_orders_in_the_csa_only():
-    # Cw37, Cw52 (continued line) and Cw53 (upper case); not side_1, VSS or the bias cell
-    found = blocks.side_to_fout_f(CASES / "csa_extracted.spice")
-    assert found == pytest.approx(5.32028e-15 + 1.1e-15 + 0.2e-15, rel=1e-12)
-
-
-def test_side_to_fout_does_not_apply_to_the_schematic():
-    assert blocks.side_to_fout_f(CASES / "csa_schematic.spice") is None
-
-
-def test_extracted_csa_without_the_pair_gives_zero(write):
-    path = write("cells.spice", ".subckt sitka_csa IN FOUT\nCw1 FOUT IN 4f\n.ends sitka_csa\n")
-    assert blocks.side_to_fout_f(path) == 0
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt sitka_bias FOUT side\nC1 FOUT side 1f\n.ends\n",        "no .subckt sitka_csa"),
-    (".subckt sitka_csa FOUT side\nC1 FOUT side 1f\n",                 "no .ends"),
-    (".subckt sitka_csa FOUT side\nC1 FOUT side {cw}\n.ends\n",        "no plain value"),
-    (".subckt sitka_csa FOUT side\nC1 FOUT side\n.ends\n",             "too short"),
-], ids=["no_cell", "no_ends", "expression", "no_value"])
-def test_bad_csa_netlist_fails(write, text, message):
-    with pytest.raises(InputError, match=message):
-        blocks.side_to_fout_f(write("cells.spice", text))
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(InputError, match="not found"):
-        blocks.side_to_fout_f(tmp_path / "cells.spice")
-
-
-@pytest.mark.parametrize("text, value", [("5.32e-15", 5.32e-15), ("1.1f", 1.1e-15), ("2MEG", 2e6), ("3pF", 3e-12), ("4", 4.0)])
-def test_spice_values(text, value):
-    assert blocks.spice_value(text) == pytest.approx(value, rel=1e-12)
-
-
-def test_figure_that_does_not_apply_is_printed_as_no_number(capsys):
-    print_figures({"x_fout_ff": None, "dc_gain": 2820.62})
-    assert capsys.readouterr().out == "x_fout_ff = n/a\ndc_gain = 2820.62\n"
 
 
 # ------------------------------------------------------------------------------

@@ -6,12 +6,9 @@ import math
 
 import pytest
 
-from conftest import PROJECT_ROOT
 from sitka import InputError
 from sitka import noise_table
 from sitka.enc import volts_per_electron
-
-EARLIER_CASE = PROJECT_ROOT / "tests" / "cases" / "noise_table_earlier.rst"
 
 # ------------------------------------------------------------------------------
 # Contribution lists
@@ -116,81 +113,3 @@ def test_total_that_does_not_add_up_fails(write):
 def test_deck_without_noise_line_fails():
     with pytest.raises(InputError, match="found 0"):
         noise_table.instrument("tran 20n 24u\n")
-
-
-# ------------------------------------------------------------------------------
-# Earlier table
-# ------------------------------------------------------------------------------
-
-
-def test_earlier_table_gives_its_ss_hot_column_and_source():
-    values, source = noise_table.read_earlier(EARLIER_CASE)
-    assert values == {
-        "Input pair": 371, "Folding sinks": 381, "Idle bootstrap legs": 120,
-        "Bootstrap and gate devices": 168, "Total": 717,
-    }
-    assert source == "1a2b3c4"
-
-
-def test_earlier_column_of_the_earlier_table_can_be_read():
-    values, _ = noise_table.read_earlier(EARLIER_CASE, "0f0e0d0")
-    assert "Folding sinks" not in values
-    assert values["Total"] == 730
-
-
-def test_rows_beside_an_earlier_column(write):
-    result = noise_table.electrons(run_folder(write, DEVICES))
-    earlier, _ = noise_table.read_earlier(EARLIER_CASE)
-    rows = dict(noise_table.table_rows({"tt": result, "ss_hot": result}, earlier))
-    assert rows["Input pair"][2] == 371
-    assert rows["Cascodes"][2] is None
-    assert rows["Idle bootstrap legs"] == [None, None, 120]
-    labels = [label for label, _ in noise_table.table_rows({"tt": result, "ss_hot": result}, earlier)]
-    assert labels[-2:] == ["Idle bootstrap legs", "Total"]
-
-
-def test_document_with_an_earlier_column_reads_back(write, tmp_path):
-    result = noise_table.electrons(run_folder(write, DEVICES))
-    earlier, source = noise_table.read_earlier(EARLIER_CASE)
-    rows = noise_table.table_rows({"tt": result, "ss_hot": result}, earlier)
-    text = noise_table.rst_document(rows, "abc1234", "9cbd825", source)
-    assert "9cbd825 (source tree 1a2b3c4)" in " ".join(text.split())
-
-    path = tmp_path / "written.rst"
-    path.write_text(text)
-    again, again_source = noise_table.read_earlier(path, "9cbd825")
-    assert again == earlier
-    assert again_source == "abc1234"
-    ss_hot, _ = noise_table.read_earlier(path)
-    assert "Idle bootstrap legs" not in ss_hot
-    assert ss_hot["Total"] == pytest.approx(result[1], abs=0.5)
-
-
-def test_table_command_adds_the_earlier_column(write, tmp_path, capsys):
-    folder = run_folder(write, DEVICES)
-    output = tmp_path / "table.rst"
-    status = noise_table.main(["table", str(folder), str(folder), "--earlier", str(EARLIER_CASE), "9cbd825",
-                               "--output", str(output)])
-    assert status == 0
-    heading = capsys.readouterr().out.splitlines()[0].split()
-    assert heading == ["Group", "tt", "ss_hot", "9cbd825"]
-    values, _ = noise_table.read_earlier(output, "9cbd825")
-    assert values["Total"] == 717
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("ss_hot", "ss_cold"),         "no column ss_hot"),
-    (lambda text: text.replace("       381", "       3x1"),  "not a number"),
-    (lambda text: text.replace("Total   ", "Sum     "),      "no Total row"),
-    (lambda text: text.replace("Idle bootstrap legs", "Input pair         "), "appears twice"),
-    (lambda text: text.split("=====")[0] + "\n",            "no table"),
-], ids=["no_column", "garbled", "no_total", "twice", "no_table"])
-def test_bad_earlier_table_fails(write, edit, message):
-    path = write("earlier.rst", edit(EARLIER_CASE.read_text()))
-    with pytest.raises(InputError, match=message):
-        noise_table.read_earlier(path)
-
-
-def test_missing_earlier_table_fails(tmp_path):
-    with pytest.raises(InputError, match="not found"):
-        noise_table.read_earlier(tmp_path / "earlier.rst")

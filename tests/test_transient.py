@@ -2,9 +2,7 @@
 # test_transient.py: bench figures of sitka.transient from made-up waveforms
 # ------------------------------------------------------------------------------
 
-import math
 import os
-import shutil
 import subprocess
 import sys
 
@@ -17,12 +15,6 @@ from sitka import transient
 AFTER_RESET = 260e-6
 FROM_OP     = 10e-6
 EARLY       = 90e-6
-
-# Made-up network of tests/cases/ratio_capacitance: feedback, shunt to AC
-# ground and an amplifier gain of 2800, electrode 5 pF and 10 pF
-CAPACITANCE_CASE = PROJECT_ROOT / "tests" / "cases" / "ratio_capacitance"
-CASE_FEEDBACK_F  = {"high": 1.0e-12, "low": 9.95e-12}
-CASE_SHUNT_F     = 11e-12
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -50,29 +42,13 @@ def write_full_scale(folder, cases, tau=None):
         write_response(folder, case.file, step, case.time, tau=tau.get(case.name, waveforms.TAU_S))
 
 
-def write_capacitances(folder):
-    for path in CAPACITANCE_CASE.iterdir():
-        shutil.copy(path, folder / path.name)
-
-
-def write_ratio(folder, gain_high=1e12, gain_low=1e11):
-    write_cases(folder, transient.ratio_cases("high"), gain_high)
-    write_cases(folder, transient.ratio_cases("low"), gain_low)
-    write_capacitances(folder)
-
-
-def ac_line(frequency, in_value, fout_value):
-    return (f" {frequency:.10e}  {in_value.real:.10e}  {in_value.imag:.10e}"
-            f"  {fout_value.real:.10e}  {fout_value.imag:.10e} \n")
-
-
 def run_main(tmp_path, capsys, bench):
     status = transient.main([bench, str(tmp_path)])
     captured = capsys.readouterr()
     figures = {}
     for line in captured.out.splitlines():
         name, value = line.split(" = ")
-        figures[name] = None if value == "n/a" else float(value)
+        figures[name] = float(value)
     return status, figures, captured.err
 
 
@@ -152,7 +128,8 @@ def test_gain_of_swapped_sign_fails(tmp_path, capsys):
 
 
 def test_ratio_of_known_steps(tmp_path, capsys):
-    write_ratio(tmp_path)
+    write_cases(tmp_path, transient.ratio_cases("high"), 1e12)
+    write_cases(tmp_path, transient.ratio_cases("low"), 1e11)
     status, figures, _ = run_main(tmp_path, capsys, "ratio")
     assert status == 0
     assert figures["gain_high"] == pytest.approx(1.0, rel=1e-6)
@@ -161,112 +138,11 @@ def test_ratio_of_known_steps(tmp_path, capsys):
 
 
 def test_ratio_with_doubled_low_range_charge(tmp_path, capsys):
-    write_ratio(tmp_path, gain_low=2e11)
+    write_cases(tmp_path, transient.ratio_cases("high"), 1e12)
+    write_cases(tmp_path, transient.ratio_cases("low"), 2e11)
     status, figures, _ = run_main(tmp_path, capsys, "ratio")
     assert status == 0
     assert figures["ratio"] == pytest.approx(5.0, rel=1e-6)
-
-
-# ------------------------------------------------------------------------------
-# Capacitances at 10 kHz
-# ------------------------------------------------------------------------------
-
-
-def test_capacitances_of_the_case_network(tmp_path, capsys):
-    write_ratio(tmp_path)
-    status, figures, _ = run_main(tmp_path, capsys, "ratio")
-    assert status == 0
-    high, low = CASE_FEEDBACK_F["high"], CASE_FEEDBACK_F["low"]
-    total_high = high + CASE_SHUNT_F + 5e-12
-    total_low = low + CASE_SHUNT_F + 5e-12
-    assert figures["cf_high_pf"] == pytest.approx(high * 1e12, rel=1e-5)
-    assert figures["cf_low_pf"] == pytest.approx(low * 1e12, rel=1e-5)
-    assert figures["cap_ratio"] == pytest.approx(9.95, rel=1e-5)
-    assert figures["c_in_high_pf"] == pytest.approx(total_high * 1e12, rel=1e-5)
-    assert figures["c_in_low_pf"] == pytest.approx(total_low * 1e12, rel=1e-5)
-    assert figures["noise_gain_high"] == pytest.approx(total_high / high, rel=1e-5)
-    assert figures["noise_gain_low"] == pytest.approx(total_low / low, rel=1e-5)
-
-
-@pytest.mark.parametrize("frequency", [1e3, 10e3, 1e6])
-def test_capacitances_with_conductances_at_any_frequency(frequency):
-    omega = 2 * math.pi * frequency
-    feedback = 2e-9 + 1j * omega * 3.3e-12
-    shunt = 5e-9 + 1j * omega * 7.7e-12
-    ratios = [feedback / (feedback + shunt + 1j * omega * electrode) for electrode in (4e-12, 12e-12)]
-    found, total = transient.input_capacitances(*ratios, 4e-12, 12e-12, frequency)
-    assert found == pytest.approx(3.3e-12, rel=1e-9)
-    assert total == pytest.approx(3.3e-12 + 7.7e-12 + 4e-12, rel=1e-9)
-
-
-def test_electrode_that_changes_nothing_fails():
-    with pytest.raises(transient.InputError, match="does not change"):
-        transient.input_capacitances(0.05 + 0.01j, 0.05 + 0.01j, 5e-12, 10e-12, 10e3)
-
-
-@pytest.mark.parametrize("name", [
-    "ratio_op_high.txt", "ratio_op_low.txt",
-    "ratio_ac_high_5p.dat", "ratio_ac_high_10p.dat", "ratio_ac_low_5p.dat", "ratio_ac_low_10p.dat",
-])
-def test_missing_capacitance_file_fails(tmp_path, capsys, name):
-    write_ratio(tmp_path)
-    (tmp_path / name).unlink()
-    expect_failure(tmp_path, capsys, "ratio", f"{name}: file not found")
-
-
-@pytest.mark.parametrize("mangle, message", [
-    (lambda text: text.replace("e-04", "e-O4", 1),                     "not a number"),
-    (lambda text: text.rstrip("\n"),                                   "truncated"),
-    (lambda text: text + text,                                         "expected one frequency"),
-    (lambda text: text.replace("1.0000000000e+04", "1.0000000000e+03"), "expected 10000 Hz"),
-    (lambda text: " ".join(text.split()[:3]) + "\n",                   "expected 5 columns"),
-    (lambda text: "",                                                  "empty"),
-], ids=["garbled", "cut", "two_rows", "frequency", "three_columns", "empty"])
-def test_damaged_capacitance_file_fails(tmp_path, capsys, mangle, message):
-    write_ratio(tmp_path)
-    path = tmp_path / "ratio_ac_low_10p.dat"
-    path.write_text(mangle(path.read_text()))
-    expect_failure(tmp_path, capsys, "ratio", message)
-
-
-def test_still_fout_fails(tmp_path, capsys):
-    write_ratio(tmp_path)
-    (tmp_path / "ratio_ac_high_5p.dat").write_text(ac_line(10e3, 3.5e-4 + 0j, 0j))
-    expect_failure(tmp_path, capsys, "ratio", "FOUT does not move")
-
-
-def test_swapped_electrodes_fail(tmp_path, capsys):
-    write_ratio(tmp_path)
-    five, ten = tmp_path / "ratio_ac_high_5p.dat", tmp_path / "ratio_ac_high_10p.dat"
-    five_text, ten_text = five.read_text(), ten.read_text()
-    five.write_text(ten_text)
-    ten.write_text(five_text)
-    expect_failure(tmp_path, capsys, "ratio", "not a feedback capacitance")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("v(in) = 1.35\nv(out) = 1.35\n",                      "no v(vref)"),
-    ("v(in) = 1.35\nv(out) = nan\nv(vref) = 1.35\n",       "non-finite"),
-    ("v(in) 1.35\n",                                        "expected 'name = number'"),
-], ids=["no_vref", "nan", "garbled"])
-def test_bad_operating_point_fails(tmp_path, capsys, text, message):
-    write_ratio(tmp_path)
-    (tmp_path / "ratio_op_low.txt").write_text(text)
-    expect_failure(tmp_path, capsys, "ratio", message)
-
-
-@pytest.mark.parametrize("text", [
-    "v(in) = 1.45\nv(out) = 1.45\nv(vref) = 1.35\n",
-    "v(in) = 1.35\nv(out) = 0.32\nv(vref) = 1.35\n",
-], ids=["in_off", "out_off"])
-def test_off_operating_point_leaves_capacitances_out(tmp_path, capsys, text):
-    write_ratio(tmp_path)
-    (tmp_path / "ratio_op_low.txt").write_text(text)
-    status, figures, error = run_main(tmp_path, capsys, "ratio")
-    assert status == 0
-    assert figures["ratio"] is not None
-    assert all(figures[name] is None for name in transient.CAPACITANCE_FIGURES)
-    assert "operating point off" in error
 
 
 # ------------------------------------------------------------------------------

@@ -27,7 +27,7 @@ TP, VCAL --> sitka_inject (0.5 pF cap_cmim and switches)
 | Cell | File | Contents |
 |---|---|---|
 | sitka_bias | circuits/sitka_bias.sp | IBIAS mirror with cascodes, filtered CSA bias lines with RESET bypass, conductance servo that holds a replica of the discharge element at a tenth of IBIAS with an rppd fraction of VREF across it, the VGATE diode on the servo line with a RESET boost, gate target TRACK and restorer bias VRES |
-| sitka_csa | circuits/sitka_csa.sp, layout/sitka_csa.py | PMOS-input folded cascode, ten feedback units each with a MIM, a bootstrapped NMOS discharge element, its gate restorer and switches, range and reset switches with their drivers, and the switches of the idle units' upper bootstrap legs. Drawn and extracted |
+| sitka_csa | circuits/sitka_csa.sp, layout/sitka_csa.py | PMOS-input folded cascode, ten feedback units each with a MIM, a bootstrapped NMOS discharge element, its gate restorer and switches, range and reset switches with their drivers. Drawn and extracted |
 | sitka_inject | circuits/sitka_inject.sp | 0.5 pF cap_cmim calibration plate, CMOS switches to VREF and VCAL, TP driver |
 | sitka_buffer | circuits/sitka_buffer.sp | Unity-gain two-stage buffer, complementary input pairs, class-AB output, Miller compensation |
 | sitka_channel | circuits/sitka_channel.sp | Top level. `sitka_core` brings the two amplifier loops out to pins for the loop benches |
@@ -38,16 +38,9 @@ element is a 220 µm long hv NMOS stack in triode whose gate follows about 0.52
 of the unit's output-side swing through a capacitive divider, counted with the
 element's own gate capacitance and its drawn gate route, which a plate on the
 unit's side node shields. This cancels the body effect's even-order term, so
-the element discharges both signs alike. The fraction bench reads 0.515
-(ff_cold) to 0.528 (ss_hot) for unit 0's gate at 100 kHz, 0.522 at tt, with
-the CSA extracted, and 0.523 to 0.533 for gate0 and gate1 in the low range
-(CI run of section 3). The upper leg hangs from the unit's upper-leg node.
-That node is the side node in unit 0 and, through a switch, in the low
-range, and sits at VREF for the nine idle units in the high range, so their
-legs leave IN. Units 1 to 9 carry an extra 3.3 µm MIM beside the unit MIM,
-drawn shorted in unit 0 so that the tiles match. It makes up the high
-range's loop-gain and transient loss, so the range ratio is 10.0 without
-trim.
+the element discharges both signs alike. The fraction bench reads 0.516
+(ff_cold) to 0.529 (ss_hot) for unit 0's gate at 100 kHz, 0.523 at tt, with
+the CSA extracted (CI run of section 3).
 
 The element's DC gate level VGATE comes from a diode on the servo line r_pg.
 A servo drives r_pg so that a replica of 440 element conductances carries a
@@ -129,76 +122,67 @@ With RESET high the ten boost diodes return more than is drawn.
 
 The CSA core is drawn (layout/sitka_csa.py, picture in doc/sitka_csa_layout.png).
 The table below is copied from one run of `bash .ci/run` with HOME empty in
-a clean clone of commit 38bb7ea (2026-12-24, CI wall time 2225 s on 8 cores
-and 10909 s of CPU). The run ended `SIGNOFF PASS csa: 6 passed; not
-applicable: lef, rebuilt, goals` and `SIGNOFF FAIL sitka`, because two of
-the twenty ratio mismatch samples at tt (11 and one more) stalled in their
-low-range transient and were stopped after 30 min each, which also took the
-CPU time over its budget. A 0 V source that the ratio bench had put in
-series between AOUT and FOUT for its small-signal runs caused the stall; a
-copy of sample 11 runs to its end in about a minute with the source
-replaced by a resistor and a current source (ratio 10.008), which commit
-a69ad33 does (doc/failures.rst section 27.5). In the CI run of a69ad33,
-sample 16 reached its transient ratio (10.006), but the operating point of
-its small-signal runs was off, so commit c638090 prints its capacitance
-figures as n/a and keeps the ratio (signoff/pending,
-ratio_ac_operating_point). No CI run of c638090 had finished when this
-was written. Every other row of that run
-is listed below. signoff/csa.toml had zero DRC errors, an LVS match, its
-layout fault caught and the gain row met at every corner on the extracted
-CSA. Every row of signoff/sitka.toml ran with the CSA extracted and the
-bias, injector and buffer cells from their schematics. Rows that miss, with
-the reason, are listed in `signoff/pending`.
+a clean clone of commit b7bba9a (2026-12-24, CI wall time 1066 s on 8 cores
+and 7215 s of CPU, of which 903 s of wall time for the channel's rows and
+139 s for its planted faults). The run ended `SIGNOFF PASS csa: 6 passed;
+not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sitka (not signed
+off): 2 passed; open: spec; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals`. signoff/csa.toml had zero DRC errors, an LVS
+match, its layout fault caught and the gain row met at every corner on the
+extracted CSA (0.896 to 1.096 mV/fC). Every row of signoff/sitka.toml ran
+with the CSA extracted and the bias, injector and buffer cells from their
+schematics. Rows that miss, with the reason, are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | Worst over the five corners | Source |
 |---|---|---|---|---|
-| High-range gain (mV/fC) | 0.85 to 1.15 | 0.996 | 0.905 (ss_hot) to 1.104 (ff_cold) | extracted |
-| Range ratio | 9.7 to 10.3, stretch 9.9 to 10.1 | 10.009 | 9.981 (ff_hot) to 10.018 (ss_cold); 9.999 to 10.018 over 18 of the 20 mismatch samples at tt | extracted |
-| High-range ENC (e) | at most 800, stretch 500 | 400 | 457 (ss_hot) | extracted |
-| High-range INL (%FS) | at most 1 | 0.47 | 0.59 (ff_cold) | extracted |
-| Low-range INL (%FS) | at most 1 | 0.40 | 0.56 (ff_cold) | extracted |
-| Recovery residual (%FS) | at most 1 | 0.16 | 0.27 (ss_hot) | extracted |
-| Held share after 2 µs (%) | at least 90 | 92.19 | 90.66 (ff_cold) | extracted |
-| CSA phase margin, high range (deg) | at least 55 | 85.6 | 85.1 (ff_cold) | extracted |
-| CSA phase margin, low range (deg) | at least 55 | 80.4 | 78.8 (ff_cold) | extracted |
-| Buffer phase margin (deg) | at least 55 | 69.6 | 63.8 (ff_hot) | extracted channel |
+| High-range gain (mV/fC) | 0.85 to 1.15 | 0.988 | 0.896 (ss_hot) to 1.096 (ff_cold) | extracted |
+| Range ratio | 9.7 to 10.3 | 9.762 | 9.724 (ff_hot); 9.754 to 9.769 over 20 mismatch samples at tt | extracted |
+| High-range ENC (e) | at most 800 | 563 | 691 (ss_hot) | extracted |
+| High-range INL (%FS) | at most 1 | 0.65 | 0.72 (ff_cold) | extracted |
+| Low-range INL (%FS) | at most 1 | 0.40 | 0.58 (ff_cold) | extracted |
+| Recovery residual (%FS) | at most 1 | 0.16 | 0.28 (ss_hot) | extracted |
+| Held share after 2 µs (%) | at least 90 | 91.98 | 90.47 (ff_cold) | extracted |
+| CSA phase margin, high range (deg) | at least 55 | 92.4 | 90.4 (ff_cold) | extracted |
+| CSA phase margin, low range (deg) | at least 55 | 77.5 | 75.8 (ss_cold) | extracted |
+| Buffer phase margin (deg) | at least 55 | 68.2 | 63.8 (ff_cold) | extracted channel |
 | Replica servo phase margin, RESET high / low (deg) | at least 55 | 80.4 / 75.9 | 76.1 / 70.0 (ff_cold) | extracted channel |
-| Bootstrap fraction of unit 0 at 100 kHz | 0.50 to 0.56 | 0.522 | 0.515 (ff_cold) to 0.528 (ss_hot) | extracted |
-| Start-up settling (µs) | at most 500 | 110.9 | 112.8 (ss_cold) | extracted |
-| Power (mW) | at most 7 | 3.20 | tt only (3.48 at ff_cold and 3.6 V, power bench at commit 38bb7ea, outside CI) | extracted channel |
-| Test-pulse step error (%) | at most 5 | 0.40 | 0.95 (ff_hot) | extracted |
-| Range-change residual (%FS) | at most 1 | 0.11 | 0.16 (ss_hot) | extracted |
-| Gate error at the RESET-low point (mV) | ±2 | -0.32 | -0.91 (ff_hot) | extracted |
-| Gate error 100 µs after RESET (mV) | ±2 | 0.14 | 0.31 (ss_cold) | extracted |
-| Discharge time constant, high / low range (µs) | 21 to 43 | 30.0 / 29.5 | 27.2 to 32.6 / 26.8 to 32.1; 29.1 to 31.7 over 20 samples at tt | extracted |
-| Baseline OUT - VREF (mV) | ±40 | 30.4 | 30.4 (tt); 33.7 over 20 samples at tt | extracted |
-| Model against transistors, high-range gain (%) | at most 3 | 0.07 | 0.31 (ss_hot) | model, terms from the extracted CSA |
-| High-range gain from the model (mV/fC) | 0.85 to 1.15 | 0.996 | 0.908 (ss_hot) to 1.101 (ff_cold) | model, terms from the extracted CSA |
-| Recovered-charge error of replayed crossings, high / low range (%) | none | 12.5 / 13.0 | 19.4 / 20.0 (ss_cold) | model |
-| Noise floor of replayed crossings, high / low range (e) | none | 832 / 3825 | 997 / 4647 (ff_hot) | model |
-| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 53.7 (low end, ff_hot), 61.9 (high end, ss_cold) | schematic, `make headroom-schematic` in the same CI run; not measurable on the extracted CSA (signoff/pending) |
+| Bootstrap fraction of unit 0 at 100 kHz | 0.50 to 0.56 | 0.523 | 0.516 (ff_cold) to 0.529 (ss_hot) | extracted |
+| Start-up settling (µs) | at most 500 | 111.9 | 114.1 (ss_cold) | extracted |
+| Power (mW) | at most 7 | 3.07 | tt only | extracted channel |
+| Test-pulse step error (%) | at most 5 | 1.62 | 3.09 (ss_cold) | extracted |
+| Range-change residual (%FS) | at most 1 | 0.11 | 0.17 (ss_hot) | extracted |
+| Gate error at the RESET-low point (mV) | ±2 | -0.46 | -0.92 (ff_hot) | extracted |
+| Gate error 100 µs after RESET (mV) | ±2 | 0.12 | 0.33 (ss_cold) | extracted |
+| Discharge time constant, high / low range (µs) | 21 to 43 | 30.1 / 29.0 | 27.4 to 32.8 / 26.3 to 31.6; 28.4 to 32.0 over 20 samples at tt | extracted |
+| Baseline OUT - VREF (mV) | ±40 | 30.4 | 30.4 (tt); 35.9 over 20 samples at tt | extracted |
+| Model against transistors, high-range gain (%) | at most 3 | 0.34 | 0.96 (ss_hot) | model, terms from the extracted CSA |
+| High-range gain from the model (mV/fC) | 0.85 to 1.15 | 0.992 | 0.904 (ss_hot) to 1.097 (ff_cold) | model, terms from the extracted CSA |
+| Recovered-charge error of replayed crossings, high / low range (%) | none | 13.0 / 11.8 | 22.1 (ss_hot) / 18.9 (ss_cold) | model |
+| Noise floor of replayed crossings, high / low range (e) | none | 1086 / 5546 | 1320 / 6656 (ff_hot) | model |
+| Headroom at VREF ∓ 0.87 V (mV) | at least 50 | 66.3 / 75.0 (low / high end) | 54.0 (low end, ff_hot), 62.0 (high end, ss_cold) | schematic, `make headroom-schematic` in the same CI run; not measurable on the extracted CSA (signoff/pending) |
 
-The time constant's spread over the five corners is 32.63 / 27.21 = 1.20 in
-the high range. In the high range the upper bootstrap legs and gate shields
-of the idle units hang from their own node, which sits at VREF, so they add
-nothing to IN. The ratio bench of the same run gives 12.9 pF at IN in the
-high range and 22.3 pF in the low range at tt, noise gains of 12.9 and 2.2,
-and a 10 kHz capacitance ratio of 10.069 (10.053 to 10.081 over the
-corners) beside the transient ratio of 10.009. The model bench gives 5.41 fF
-from the side node to FOUT. Both stretch rows are met: the range ratio lies
-within 1 % at every corner and over the samples, and the ENC is 457 e at
-ss_hot. On the schematics, with estimated wire loads, the ENC is 415 e at tt
-and 475 e at ss_hot (doc/noise_table.rst, make noise-table at f78aed7), 5 e
-over the 470 e of the noise plan (doc/noise_plan.rst). The planted faults
-were all caught: the range-driver fault of the channel by the gain row, the
+The time constant's spread over the five corners is 32.80 / 27.40 = 1.20 in
+the high range and 1.20 in the low range (1.55 with the rppd reference of
+the earlier sign-off). On the schematics, with estimated wire loads, the
+high-range ENC is 585 e at tt and 717 e at ss_hot (doc/noise_table.rst),
+above the 650 e that the schematic was to leave for drawing; the drawn CSA
+adds less than estimated. The enlarged upper bootstrap legs of the idle
+units and their shield plates hang on IN in the high range and raised the
+extracted ENC at ss_hot from 645 e to 691 e (doc/failures.rst sections 24
+and 26). Floating the idle gates of the high range lowered the ENC on an
+earlier circuit, but all three recorded attempts broke other rows
+(doc/failures.rst section 11), so the idle gates stay held at VSS. The
+stretch rows printed as missed: range ratio within 1 % (9.754 worst over the
+samples) and ENC at most 500 e (691 e at ss_hot). The planted faults were
+all caught: the range-driver fault of the channel by the gain row, the
 unit-MIM fault by the model's gain row, and the layout fault of the CSA by
 LVS.
 
 The crossings of process, supply, temperature and passives are recorded in
 doc/crossings.rst: at the six crossings every row of their benches is met,
 with hold at 90.71 % at its lowest (ss MOS with bcs passives at -40 C,
-`make crossings` at commit aaca88b, CSA extracted). That run predates the
-upper-leg node, the extra MIM and the new buffer, and was not repeated.
+`make crossings` at commit aaca88b, CSA extracted).
 
 ## 4 Building and checking
 
@@ -230,7 +214,7 @@ this file. `make records` and `make plots` also install matplotlib.
 | `make crossings` | each block's shortest bench, hold, recovery and startup at the six crossing corners of benches/crossings.toml (doc/crossings.rst) |
 | `make event-rate` | full-scale events of one sign every 50 µs and every 100 µs in the high range for 25 ms, over three restorer time constants, both signs, at ff_cold and ss_cold (section 2) |
 | `make restorer` | unit 0's restorer channel current over a full-scale event of each sign in the high range, at ff_cold and ss_cold (section 2) |
-| `make noise-table` | the noise bench at tt and ss_hot, grouped by device, beside the ss_hot column of the table committed at `NOISE_EARLIER`, 9cbd825 unless given (doc/noise_table.rst) |
+| `make noise-table` | the noise bench at tt and ss_hot, grouped by device (doc/noise_table.rst) |
 | `make nodeset` | the operating-point hints benches/nodeset.inc, from the opdump bench at ss_cold, each moving with the supply by its slope between 3.0 and 3.6 V at ff_cold |
 | `make layout-plot` | doc/sitka_csa_layout.png |
 
@@ -264,7 +248,6 @@ the pending list.
 | doc/design_review.rst | Review findings with their failing cases, fixes and covering runs |
 | doc/failures.rst | Design failures met during the work, with cause and fix |
 | doc/noise_table.rst | Integrated noise by device group, generated by `make noise-table` |
-| doc/noise_plan.rst | High-range noise budget by device group, with the change and power of each target |
 | doc/crossings.rst | The channel at the crossing corners, from `make crossings` |
 | doc/sitka_csa_layout.png | Drawn CSA core, made by `make layout-plot` |
 | signoff/pending | Open rows and parts not yet built |
