@@ -151,7 +151,11 @@ The pins of ``sitka_channel`` are listed below.
    * - VCAL
      - analog in
      - 0 to 3.0 V
-     - Test-pulse level, Q = 0.5 pF × (VCAL - VREF)
+     - Test-pulse level, Q = 0.5 pF × (VCAL - VREF) at the nominal MIM.
+       The plate is a MIM like the feedback units, so the OUT step tracks
+       -0.5 pF × (VCAL - VREF) / C_f at every corner, but the charge moves
+       with the MIM corner: the test pulse does not calibrate the absolute
+       gain in mV/fC
 
 The operating conditions are listed below. The event rate was measured by
 ``make event-rate`` at commit c48eb1c with the CSA extracted: trains of

@@ -65,7 +65,7 @@ The pins of `sitka_channel` are listed below.
 | LOWRANGE | static logic | 0 or VDD | 0 selects 1 pF (1.0 mV/fC), VDD selects 10 pF (0.1 mV/fC) |
 | RESET | logic | 0 or VDD | High shorts the feedback array, sets the element gates to the replica level (idle gates to VSS), boosts the replica and bypasses the bias filters. At least 60 µs |
 | TP | logic | 0 or VDD | Rising edge steps the calibration plate from VREF to VCAL |
-| VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) |
+| VCAL | analog in | 0 to 3.0 V | Test-pulse level. Q = 0.5 pF × (VCAL - VREF) at the nominal MIM. The plate is a MIM like the feedback units, so the OUT step tracks -0.5 pF × (VCAL - VREF) / C_f at every corner, but the charge moves with the MIM corner: the test pulse does not calibrate the absolute gain in mV/fC |
 
 The RESET widths and the operating conditions are listed below. Every bench
 uses these widths. The event rate comes from `make event-rate` at commit
