@@ -2,10 +2,9 @@
 * sitka_inject.sp: test-pulse injector, 0.5 pF calibration plate
 * ------------------------------------------------------------------------------
 * TP low holds the plate at VREF, TP high moves it to VCAL, so the charge into
-* INJ is 0.5 pF x (VCAL - VREF) at the nominal MIM. The plate spreads with the
-* MIM corner as the feedback units do, so the step tracks 0.5 pF / C_f but the
-* charge does not. The MIM bottom plate is the switched side, which keeps its
-* substrate parasitic off the CSA input.
+* INJ is 0.5 pF x (VCAL - VREF) at the nominal MIM (pin table, VCAL row). The
+* MIM bottom plate is the switched side, which keeps its substrate parasitic
+* off the CSA input.
 
 .subckt sitka_inject VDD VSS TP VCAL VREF INJ
 
